@@ -1,0 +1,89 @@
+# avesar: one flow for every block.
+#   make                       the main job: mismatch fits, sizing, comparator to sign-off, spec table, datasheet
+#   make test                  what CI runs (short counts, planted faults), ends with "N passed, N failed"
+#   make sim|layout|drc|lvs|pex|postsim|check BLOCK=comparator [BENCH=offset SEED0=1 RUNS=100]
+#   make fits | sizing | datasheet | release | clean
+SHELL      := /bin/bash
+BLOCK      ?= comparator
+SEED0      ?= 1
+RUNS       ?= 100
+FIT_SEED0  ?= 1000
+FIT_RUNS   ?= 100
+TARGET_MV  ?= 3
+JOBS       ?= $(shell nproc)
+MAKEFLAGS  += --no-print-directory
+export PDK_ROOT ?= /opt/pdk
+
+include blocks/$(BLOCK)/benches.mk
+BENCH      ?= $(BENCHES)
+B          := build/$(BLOCK)
+figs        = $(foreach b,$(BENCH),$(foreach c,$(CORNERS_$(b)),build/results/$(BLOCK)/$(1)/$(b)_$(c).fig))
+SIZING     := build/sizing/$(BLOCK).tcl
+# blocks sized by the mismatch study; others carry no sizing file
+SIZED      := comparator
+SIZEDEP    := $(if $(filter $(BLOCK),$(SIZED)),$(SIZING))
+
+.PHONY: all main test deps fits sizing netlist sim layout drc lvs pex postsim check datasheet release clean
+all: main
+main: deps
+	$(MAKE) fits
+	cp build/mismatch/report.md blocks/mismatch/report.md
+	$(MAKE) sizing
+	$(MAKE) -k sim drc lvs postsim BLOCK=comparator; \
+	  $(MAKE) datasheet BLOCK=comparator; tclsh flow/check.tcl
+
+test: deps
+	tclsh tests/run.tcl
+
+deps:
+	@bash flow/deps.sh
+
+# ---- mismatch study and sizing -----------------------------------------------------------------
+build/mismatch/fit.tcl: blocks/mismatch/run.tcl blocks/mismatch/fit.py $(wildcard blocks/mismatch/*.spice)
+	tclsh blocks/mismatch/run.tcl -seed0 $(FIT_SEED0) -runs $(FIT_RUNS) -out build/mismatch
+fits: build/mismatch/fit.tcl
+build/sizing/comparator.tcl: build/mismatch/fit.tcl blocks/mismatch/size.tcl
+	tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target $(TARGET_MV) -out $@
+sizing: $(SIZEDEP)
+
+# ---- per block -------------------------------------------------------------------------------------
+$(B)/netlist/$(BLOCK)_sim.spice: blocks/$(BLOCK)/$(BLOCK).sch $(SIZEDEP)
+	bash flow/netlist.sh $(BLOCK) sim $(B)/netlist $(SIZING)
+netlist: $(B)/netlist/$(BLOCK)_sim.spice
+
+build/results/$(BLOCK)/sch/%.fig: $(B)/netlist/$(BLOCK)_sim.spice blocks/$(BLOCK)/bench/*.spice
+	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) sch $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(or $(MC_$(firstword $(subst _, ,$*))),0)
+build/results/$(BLOCK)/pex/%.fig: $(B)/pex/$(BLOCK)_rc.spice blocks/$(BLOCK)/bench/*.spice
+	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) pex $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(or $(MC_$(firstword $(subst _, ,$*))),0)
+
+# sim and postsim always rerun what they are asked for (new seeds, new counts), then check it
+sim: netlist
+	rm -f $(call figs,sch)
+	$(MAKE) -j$(JOBS) $(call figs,sch)
+	tclsh flow/check.tcl -block $(BLOCK) -view sch -bench "$(BENCH)"
+postsim: $(B)/pex/$(BLOCK)_rc.spice
+	rm -f $(call figs,pex)
+	$(MAKE) -j$(JOBS) $(call figs,pex)
+	tclsh flow/check.tcl -block $(BLOCK) -view pex -bench "$(BENCH)"
+
+$(B)/layout/$(BLOCK).gds: blocks/$(BLOCK)/layout.tcl $(SIZEDEP)
+	bash flow/layout.sh $(BLOCK)
+layout: $(B)/layout/$(BLOCK).gds
+drc: layout
+	bash flow/drc.sh $(BLOCK)
+	if [ -f blocks/$(BLOCK)/guardring ]; then bash flow/guardring.sh $(BLOCK); fi
+lvs: layout
+	bash flow/lvs.sh $(BLOCK)
+$(B)/pex/$(BLOCK)_rc.spice: $(B)/layout/$(BLOCK).gds
+	bash flow/pex.sh $(BLOCK)
+pex: $(B)/pex/$(BLOCK)_rc.spice
+check:
+	tclsh flow/check.tcl -block $(BLOCK)
+datasheet:
+	tclsh flow/datasheet.tcl $(BLOCK)
+
+release:
+	tclsh flow/check.tcl -release
+	@echo "release: UNMET list empty; tag with git tag -a vX.Y"
+clean:
+	rm -rf build

@@ -1,0 +1,154 @@
+#!/usr/bin/env tclsh
+# StrongARM comparator sizing from the mismatch fits.
+#   tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target 3 \
+#         -out build/sizing/comparator.tcl [-margin 1.5] [-gain 4] [-minwidth]
+#
+# Input-referred offset (mV):
+#   sigma_os^2 = sVT(pair)^2 + (sVT(latch n)/G)^2 + (sVT(latch p)/Gp)^2
+#                + (Vov/2 * s(dbeta/beta)(pair))^2
+# G: the pair integrates its current difference onto the X/Y nodes until they
+# fall by Vtn and M3/M4 wake up, so the latch offset is divided by the
+# integration gain ~ 2*Vtn/Vov1 (Razavi, "The StrongARM latch", SSC Mag. 2015).
+# With the fitted nfet Vt ~0.7 V at L=0.15 and Vov 0.15 V that is ~9; G=4 keeps
+# more than a factor 2 in hand. With G=2 no latch up to 16 um fits the budget.
+# The latch pfets M5/M6 wake up later still, after the outputs have fallen by
+# |Vtp| ~ 0.6 V with the nfet latch already regenerating: Gp = 2*G. They are not
+# negligible: at 1/0.15 um (sVT ~ 19 mV) the transistor-level Monte Carlo gave
+# 2.6 mV of the 3.0 mV total, so they are sized here like the nfet latch.
+# The transistor-level offset Monte Carlo of the comparator checks all of this.
+
+namespace eval size {
+    variable lens   {0.15 0.25 0.35 0.5 0.75 1.0}  ;# pair length candidates, um
+    variable wlns   {2 4 6 8 12 16 24}              ;# latch nfet total widths, um
+    variable wlps   {1 2 4 8}                       ;# latch pfet total widths, um
+    variable wmax   24                              ;# total pair width limit, um
+    variable fmax   2.0                             ;# finger width limit, um
+    variable vov    150.0                           ;# pair overdrive at CM 0.9 V, mV
+    variable lln    0.15
+}
+
+# A_VT for a device of length l: the constant-term fit over all geometries,
+# or the per-length fit at the longest measured length <= l if that is larger
+# (the kit's nfet adds short-channel excess that one A over all L misses;
+# falling back to a shorter measured L over-estimates, which is the safe side).
+proc size::avt {fa type l} {
+    upvar #0 $fa f
+    set a $f($type,avt_c)
+    set best ""
+    foreach k [array names f $type,avt_l*] {
+        set lm [string range $k [string length $type,avt_l] end]
+        if {$lm <= $l + 1e-9 && ($best eq "" || $lm > $best)} { set best $lm }
+    }
+    if {$best ne "" && $f($type,avt_l$best) > $a} { set a $f($type,avt_l$best) }
+    return $a
+}
+
+proc size::svt {fa type w l} {
+    upvar #0 $fa f
+    set a [avt $fa $type $l]
+    return [expr {sqrt($a*$a/($w*$l) + $f($type,s0vt)**2)}]
+}
+
+proc size::sbeta {fa type w l} {
+    upvar #0 $fa f
+    return [expr {sqrt($f($type,abeta_c)**2/($w*$l) + $f($type,s0beta)**2)}]
+}
+
+proc size::sigma_os {fa win lin wln wlp gain} {
+    variable vov; variable lln
+    set p [svt $fa nfet $win $lin]
+    set q [expr {[svt $fa nfet $wln $lln] / $gain}]
+    set r [expr {[svt $fa pfet $wlp $lln] / (2.0*$gain)}]
+    set b [expr {$vov / 2 * [sbeta $fa nfet $win $lin] / 100.0}]
+    return [list [expr {sqrt($p*$p + $q*$q + $r*$r + $b*$b)}] $p [expr {hypot($q,$r)}] $b]
+}
+
+# Even finger count (ABBA common centroid), fingers <= fmax and >= 0.42 on a 0.01 grid.
+proc size::fingers {w} {
+    variable fmax
+    set nf [expr {max(2, 2*int(ceil($w / (2*$fmax) - 1e-9)))}]
+    set fw [expr {max(0.42, ceil($w / $nf * 100 - 1e-6) / 100.0)}]
+    return [list [expr {round($nf*$fw*100)/100.0}] $nf $fw]
+}
+
+proc size_comparator {fitarray target args} {
+    array set o {-margin 1.5 -gain 4 -minwidth 0}
+    array set o $args
+    upvar 1 $fitarray f
+    set fa ::size::fit_[incr ::size::n]
+    array set $fa [array get f]
+    set budget [expr {double($target) / $o(-margin)}]
+    # Every latch width with its shortest feasible pair length; keep the
+    # smallest total gate area (input load and kickback both grow with it).
+    set best ""
+    foreach wln $size::wlns { foreach wlp $size::wlps {
+        set q [expr {hypot([size::svt $fa nfet $wln $size::lln] / $o(-gain),
+                           [size::svt $fa pfet $wlp $size::lln] / (2.0*$o(-gain)))}]
+        foreach lin $size::lens {
+            # pair Vt budget left after latch and beta terms (beta at 1 um^2, refined below)
+            set b [expr {$size::vov / 2 * [size::sbeta $fa nfet 1 1] / 100.0}]
+            set r2 [expr {$budget**2 - $q**2 - $b**2}]
+            set a [size::avt $fa nfet $lin]
+            set s02 [expr {$f(nfet,s0vt)**2}]
+            if {$r2 <= $s02} continue
+            lassign [size::fingers [expr {$a*$a / ($lin * ($r2 - $s02))}]] win nfin fw
+            if {$win > $size::wmax} continue
+            if {[lindex [size::sigma_os $fa $win $lin $wln $wlp $o(-gain)] 0] > $budget} continue
+            set area [expr {$win*$lin + ($wln + $wlp)*$size::lln}]
+            if {$best eq "" || $area < [lindex $best 0]} {
+                set best [list $area $win $lin $nfin $fw $wln $wlp]
+            }
+            break
+        }
+    } }
+    if {$best eq ""} { error "no pair up to $size::wmax um meets [format %.2f $budget] mV with G=$o(-gain)" }
+    lassign $best area win lin nfin fw wln wlp
+    lassign [size::fingers $wln] wln nfln
+    lassign [size::fingers $wlp] wlp nflp
+    # tail at half the pair width: two fingers on the 0.01 grid
+    set wtail [expr {max(0.84, round($win / 2 / 0.02) * 0.02)}]
+    if {$o(-minwidth)} {
+        # fault test: minimum-width pair, everything else as sized
+        lassign {0.42 0.15 1 0.42} win lin nfin fw
+    }
+    lassign [size::sigma_os $fa $win $lin $wln $wlp $o(-gain)] sig sp sq sb
+    return [dict create win $win lin $lin nfin $nfin wln $wln lln $size::lln nfln $nfln \
+        wlp $wlp nflp $nflp wtail $wtail nftail 2 wrst 1 winvn 0.84 winvp 1.68 wdum $fw \
+        sigma_pred $sig target $target margin [expr {$target / $sig}] \
+        sigma_pair $sp sigma_latch $sq sigma_beta $sb gain $o(-gain) budget $budget]
+}
+
+proc size::num {x} { return [string trimright [string trimright [format %.4f $x] 0] .] }
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    array set opt {-fit build/mismatch/fit.tcl -target 3 -out build/sizing/comparator.tcl
+                   -margin 1.5 -gain 4 -minwidth 0}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set k [lindex $argv $i]
+        if {$k eq "-minwidth"} { set opt(-minwidth) 1; continue }
+        if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
+        set opt($k) [lindex $argv [incr i]]
+    }
+    if {![file exists $opt(-fit)]} { puts stderr "size: no fit file $opt(-fit)"; exit 1 }
+    source $opt(-fit)
+    if {[catch {size_comparator fit $opt(-target) -margin $opt(-margin) -gain $opt(-gain) \
+                    -minwidth $opt(-minwidth)} c]} {
+        puts stderr "size: $c"; exit 1
+    }
+    file mkdir [file dirname $opt(-out)]
+    set h [open $opt(-out) w]
+    puts $h "# generated by blocks/mismatch/size.tcl from $opt(-fit); do not edit"
+    foreach k {win lin nfin wln lln nfln wlp nflp wtail nftail wrst winvn winvp} {
+        puts $h "set ::comp($k) [size::num [dict get $c $k]]"
+    }
+    puts $h "set ::comp(wdum) [size::num [dict get $c wdum]]   ;# one dummy finger each end of the pair row, L=lin"
+    puts $h "set ::comp(sigma_pred) [format %.3f [dict get $c sigma_pred]]   ;# predicted input offset sigma, mV"
+    puts $h "set ::comp(target) [size::num $opt(-target)]"
+    puts $h "set ::comp(margin) [format %.2f [dict get $c margin]]"
+    close $h
+    puts [format "size: pair W=%s L=%s nf=%d, latch n W=%s nf=%d; sigma_os %.2f mV (pair %.2f, latch %.2f/G=%g, beta %.3f) vs target %s mV, margin %.2f (asked %s)%s -> %s" \
+        [size::num [dict get $c win]] [dict get $c lin] [dict get $c nfin] [size::num [dict get $c wln]] \
+        [dict get $c nfln] [dict get $c sigma_pred] [dict get $c sigma_pair] [dict get $c sigma_latch] \
+        $opt(-gain) [dict get $c sigma_beta] $opt(-target) [dict get $c margin] $opt(-margin) \
+        [expr {$opt(-minwidth) ? " MINWIDTH FAULT" : ""}] $opt(-out)]
+}

@@ -1,0 +1,10 @@
+# Corners: name -> {kit section, temperature C, supply V}.
+# The kit's 'sf' section behaves as fast nfet / slow pfet and 'fs' the reverse (checked with
+# flow/corner_check.spice); the names here follow the kit's sections.
+set ::corners {
+  tt {tt  27  1.80}
+  ss {ss  125 1.62}
+  ff {ff  -40 1.98}
+  sf {sf  27  1.80}
+  fs {fs  27  1.80}
+}

@@ -1,0 +1,10 @@
+#!/bin/bash
+# The one set-up step: checks the tools this project runs and installs what the registries serve.
+# Tools of the kind of machine (ngspice, xschem, magic, netgen, klayout, the sky130A kit) are
+# expected in place; numpy is installed from PyPI if missing.
+missing=0
+for t in tclsh ngspice xschem magic netgen klayout python3 make; do
+  command -v $t >/dev/null || { echo "deps: missing $t"; missing=1; }
+done
+python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy || missing=1
+[ $missing = 0 ] || { echo "deps: FAIL"; exit 1; }

@@ -1,0 +1,71 @@
+#!/usr/bin/env tclsh
+# The test suite CI runs (make test): the main flow at CI counts, then the planted faults.
+# Each test is a shell command; its log is build/tests/NAME.log. Ends with "N passed, N failed".
+# Counts: Monte Carlo never below the brief's 40 runs for the offset row.
+set runs     [expr {[info exists env(RUNS)] ? $env(RUNS) : 40}]
+set fitruns  [expr {[info exists env(FIT_RUNS)] ? $env(FIT_RUNS) : 40}]
+file mkdir build/tests
+set passed 0; set failed 0; set t00 [clock seconds]
+# show: print the whole log (spec table, UNMET list, fit summary), not just the verdict
+proc t {name cmd {show 0}} {
+  global passed failed
+  set log build/tests/$name.log
+  set t0 [clock seconds]
+  set rc [catch {exec bash -c "$cmd" >& $log}]
+  set fh [open $log]; set out [read $fh]; close $fh
+  set dt [expr {[clock seconds]-$t0}]
+  if {$show || $rc} { puts [string trimright $out] }
+  if {$rc} {
+    incr failed; puts [format "FAIL  %-28s %4d s   (log: %s)" $name $dt $log]
+  } else {
+    incr passed; puts [format "ok    %-28s %4d s" $name $dt]
+  }
+  flush stdout
+  return [expr {!$rc}]
+}
+set M "make BLOCK=comparator RUNS=$runs FIT_RUNS=$fitruns"
+
+# -- a missing kit is reported by name as nokit and fails --------------------------------------
+t nokit {
+  for c in "tclsh flow/sim.tcl comparator tdec sch tt 1 1 0" "bash flow/netlist.sh comparator sim /tmp/nokit" \
+           "tclsh blocks/mismatch/run.tcl -seed0 1 -runs 1 -out /tmp/nokit" "bash flow/drc.sh comparator" \
+           "bash flow/lvs.sh comparator"; do
+    out=$(PDK_ROOT=/nonexistent $c 2>&1); rc=$?
+    echo "$out" | grep -q '^nokit' && [ $rc != 0 ] || { echo "not reported as nokit: $c ($rc): $out"; exit 1; }
+    echo "$out" | grep '^nokit'
+  done
+}
+# -- the spec table's own rules ---------------------------------------------------------------------
+t spec_rules {
+  for f in tests/cases/spec_revised_3x.spec tests/cases/spec_revised_noreason.spec; do
+    out=$(tclsh flow/check.tcl -spec $f 2>&1) && { echo "accepted $f"; exit 1; }; echo "$f: $out" | tail -1
+  done
+}
+# -- main flow ------------------------------------------------------------------------------------------
+t fits      "$M fits" 1
+t sizing    "$M sizing && cat build/sizing/comparator.tcl" 1
+t sim       "$M sim" 0
+t layout    "$M layout"
+t drc       "$M drc" 1
+t lvs       "$M lvs" 1
+t pex       "$M pex" 1
+t postsim   "$M postsim" 0
+t check     "tclsh flow/check.tcl" 1
+t datasheet "$M datasheet && head -40 blocks/comparator/datasheet.md"
+
+# -- planted faults: each must be caught by its own check ----------------------------------------
+t fault_minwidth {
+  F=build/faults/minwidth; rm -rf $F; mkdir -p $F
+  tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target 3 -minwidth -out $F/sizing/comparator.tcl || exit 1
+  bash flow/netlist.sh comparator sim $F/comparator/netlist $F/sizing/comparator.tcl || exit 1
+  BUILD=$F tclsh flow/sim.tcl comparator offset sch tt 1 40 1 || exit 1
+  out=$(tclsh flow/check.tcl -results $F/results -block comparator -bench offset -view sch -corner tt); rc=$?
+  echo "$out"
+  [ $rc != 0 ] && echo "$out" | grep -q '^comp_offset .* FAIL' && echo "fault minwidth: caught by the offset row"
+}
+foreach f {noring short open missize spacing} {
+  t fault_$f "bash tests/faults/run_layout_fault.sh $f" 1
+}
+puts "total [expr {[clock seconds]-$t00}] s"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
