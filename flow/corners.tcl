@@ -1,6 +1,6 @@
 # Corners: name -> {kit section, temperature C, supply V}.
 # The kit's 'sf' section behaves as fast nfet / slow pfet and 'fs' the reverse (checked with
-# flow/corner_check.spice); the names here follow the kit's sections.
+# tests/corner_labels.sh, run by make test); the names here follow the kit's sections.
 set ::corners {
   tt {tt  27  1.80}
   ss {ss  125 1.62}

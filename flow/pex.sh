@@ -33,6 +33,7 @@ Cl2 outn 0 5f
 .end
 TB
 }
+export OMP_NUM_THREADS=1   # keep ngspice to one core
 rc=0
 for mode in c rc; do
   t0=$(date +%s)

@@ -41,6 +41,7 @@ t spec_rules {
     out=$(tclsh flow/check.tcl -spec $f 2>&1) && { echo "accepted $f"; exit 1; }; echo "$f: $out" | tail -1
   done
 }
+t corner_labels "bash tests/corner_labels.sh" 1
 # -- main flow ------------------------------------------------------------------------------------------
 t fits      "$M fits" 1
 t sizing    "$M sizing && cat build/sizing/comparator.tcl" 1

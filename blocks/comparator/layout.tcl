@@ -96,7 +96,7 @@ proc mos {type X oy flip mirror nf wf l stgt dtgt gtgt {name ""}} {
     }
     set ::geom($name) $g
   }
-  # return global x of the gate pad and the extent of the device
+  # global centre of the gate pad (the dummies strap it to the ring)
   return [list [expr {$ox - $sx*0.35}] [expr {$oy + $sy*$gy}]]
 }
 # height of a device from diffusion edge to top of the gate-contact li
@@ -104,7 +104,7 @@ proc mosh {wf} { return [expr {$wf + 0.43}] }
 
 # --- sizes -----------------------------------------------------------------------------
 array set C [array get ::comp]
-foreach k {nflp} { if {![info exists C($k)]} { set C($k) 1 } }
+if {![info exists C(nflp)]} { set C(nflp) 1 }   ;# older sizing files had no nflp
 if {$C(nfin) % 2} { error "layout needs an even nfin (got $C(nfin))" }
 set hin [expr {$C(nfin)/2}]
 set wfin [expr {double($C(win))/$C(nfin)}]
@@ -202,7 +202,7 @@ foreach s {-1 1} pad $dpads {
   G metal1 [expr {min($gx,$s*$xrc)}] [expr {$gy-0.16}] [expr {max($gx,$s*$xrc)}] [expr {$gy+0.16}]
 }
 # latch nfets M3/M4 (centre) and output-inverter nfets M11/M13 (outside)
-set pads [pair M3 0 $yL 0 $t(xnL) $t(onL) $t(opL) $t(xpL) $t(opL) $t(onL)]
+pair M3 0 $yL 0 $t(xnL) $t(onL) $t(opL) $t(xpL) $t(opL) $t(onL)
 pair M11 [fw M3] $yL 0 $t(avssL) $t(outpL) $t(onL) $t(avssL) $t(outnL) $t(opL)
 # pfet row, gate bars facing down: M5 M7 M9 M12 from the centre out, mirrored
 set x 0
