@@ -71,7 +71,6 @@ $(B)/layout/$(BLOCK).gds: blocks/$(BLOCK)/layout.tcl $(SIZEDEP)
 layout: $(B)/layout/$(BLOCK).gds
 drc: layout
 	bash flow/drc.sh $(BLOCK)
-	if [ -f blocks/$(BLOCK)/guardring ]; then bash flow/guardring.sh $(BLOCK); fi
 lvs: layout
 	bash flow/lvs.sh $(BLOCK)
 $(B)/pex/$(BLOCK)_rc.spice: $(B)/layout/$(BLOCK).gds

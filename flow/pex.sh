@@ -49,6 +49,7 @@ for mode in c rc; do
   nc=$(grep -ci "^c" "$net"); nr=$(grep -ci "^r" "$net"); nd=$(grep -ci "^x" "$net")
   [ "$block" = comparator ] || { echo "PEX $block $mode: $nd devices, $nc C, $nr R (no smoke test)"; continue; }
   tb "$KIT/libs.tech/combined/sky130.lib.spice" "$net" >"$out/tb_$mode.spice"
+  cp "$KIT/libs.tech/combined/spinit" "$out/.spiceinit"
   (cd "$out" && ngspice -b "tb_$mode.spice" >"tb_$mode.log" 2>&1)
   m() { awk -v k="$1" '$1==k && $2=="=" {print $3}' "$out/tb_$mode.log"; }
   d1=$(awk -v a="$(m p1)" -v b="$(m n1)" 'BEGIN{if (a!="" && b!="") printf "%.3f", a-b}')

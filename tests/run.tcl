@@ -28,7 +28,7 @@ set M "make BLOCK=comparator RUNS=$runs FIT_RUNS=$fitruns"
 # -- a missing kit is reported by name as nokit and fails --------------------------------------
 t nokit {
   for c in "tclsh flow/sim.tcl comparator tdec sch tt 1 1 0" "bash flow/netlist.sh comparator sim /tmp/nokit" \
-           "tclsh blocks/mismatch/run.tcl -seed0 1 -runs 1 -out /tmp/nokit" "bash flow/drc.sh comparator" \
+           "tclsh blocks/mismatch/run.tcl -seed0 1 -runs 2 -out /tmp/nokit" "bash flow/drc.sh comparator" \
            "bash flow/lvs.sh comparator"; do
     out=$(PDK_ROOT=/nonexistent $c 2>&1); rc=$?
     echo "$out" | grep -q '^nokit' && [ $rc != 0 ] || { echo "not reported as nokit: $c ($rc): $out"; exit 1; }

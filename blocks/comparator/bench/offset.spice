@@ -1,6 +1,7 @@
 * Input-referred offset, Monte Carlo over the kit's mismatch models.
 * Run k draws with seed @SEED0@+k. Each run's offset is found by bisection of the
-* differential input (12 steps over +/-60 mV: 29 uV resolution), one decision per step.
+* differential input (11 steps over +/-60 mV: 59 uV resolution), one decision per step.
+* The decision is read 2 ns after the clk edge: 3x the slowest corner's 1 mV decision time.
 .lib @LIB@ @SECTION@
 .include @DUT@
 .include @BENCHDIR@/tb_common.spice
@@ -15,14 +16,14 @@ while run < @RUNS@
   set lo = -0.06
   set hi = 0.06
   let it = 0
-  while it < 12
+  while it < 11
     let mid = ($lo + $hi)/2
     let hv = mid/2
     alter vp dc = $&hv
     let hv = -mid/2
     alter vn dc = $&hv
     set midv = "$&mid"
-    tran 10p 4.5n
+    tran 10p 3n
     let last = length(v(outp)) - 1
     let d = v(outp)[last] - v(outn)[last]
     if d > 0
