@@ -137,7 +137,7 @@ C {lab_pin.sym} 20 250 0 1 {name=lM4s lab=xp}
 C {lab_pin.sym} 20 220 0 1 {name=lM4b lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=M5
 W="tcleval($::comp(wlp))"
-L=0.15
+L="tcleval($::comp(llp))"
 nf="tcleval($::comp(nflp))"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,7 +156,7 @@ C {lab_pin.sym} 280 220 0 1 {name=lM5b lab=avdd}
 T {latch pfets} 220 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 220 0 0 {name=M6
 W="tcleval($::comp(wlp))"
-L=0.15
+L="tcleval($::comp(llp))"
 nf="tcleval($::comp(nflp))"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -117,7 +117,7 @@ array set D [list \
   M1  [list n $hin $wfin $C(lin)] M2 [list n $hin $wfin $C(lin)] \
   MD  [list n 1 $C(wdum) $C(lin)] \
   M3  [list n $C(nfln) $wfln $C(lln)] M11 [list n 1 $C(winvn) 0.15] \
-  M5  [list p $C(nflp) $wflp 0.15] M7 [list p 1 $C(wrst) 0.15] \
+  M5  [list p $C(nflp) $wflp $C(llp)] M7 [list p 1 $C(wrst) 0.15] \
   M9  [list p 1 $C(wrst) 0.15] M12 [list p 1 $C(winvp) 0.15] ]
 proc fw {d} { lassign $::D($d) t nf wf l; return [footprint $nf $l] }
 proc wf {d} { lassign $::D($d) t nf wf l; return $wf }
