@@ -4,6 +4,8 @@
 # Counts: Monte Carlo never below the brief's 40 runs for the offset row.
 set runs     [expr {[info exists env(RUNS)] ? $env(RUNS) : 40}]
 set fitruns  [expr {[info exists env(FIT_RUNS)] ? $env(FIT_RUNS) : 40}]
+if {$runs < 40} { set runs 40 }
+if {$fitruns < 40} { set fitruns 40 }
 file mkdir build/tests
 set passed 0; set failed 0; set t00 [clock seconds]
 # show: print the whole log (spec table, UNMET list, fit summary), not just the verdict

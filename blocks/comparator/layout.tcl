@@ -2,6 +2,16 @@
 # Run by flow/layout.sh inside build/comparator/layout (env AVESAR_SIZING, AVESAR_OUT).
 # Layers: met1 = device straps, met2 = horizontal net tracks, met3 = vertical trunks/pins.
 # Devices are drawn here (not with the kit generator) so every terminal position is known.
+#
+# Symmetry: the drawing is mirror-symmetric about x=0 with the differential nets swapped
+# (xn<->xp, on<->op, outp<->outn, vinp<->vinn; clk, tail, avdd, avss map to themselves), so
+# every parasitic of one net has an equal mirror twin on its partner.  Each half is drawn once
+# in "u" = distance from the axis and placed at x = side*u.  A net that must reach the other
+# half does so only at the axis, in a compact crossover (proc xcross); each pair of partner nets
+# never runs as adjacent parallel tracks: a track slot carries one net on the left and its
+# partner on the right.  The on/op crossovers alternate which net takes the upper layer.
+# Input pair: each half is one diffusion, gate groups X(b) Y(hin) X(a) from the axis out,
+# mirrored with X/Y swapped on the other half: ABBA|BAAB, common centroid for hin%4==0.
 crashbackups stop
 source $env(AVESAR_SIZING)
 set out $env(AVESAR_OUT)
@@ -24,25 +34,31 @@ proc R {layer x1 y1 x2 y2} {
   paint $layer
 }
 proc G {layer x1 y1 x2 y2} { set t $::T; set ::T {0 0 1 1}; R $layer $x1 $y1 $x2 $y2; set ::T $t }
-# via1 / via2 stacks centred on a global point; metal enclosures follow the kit rules
-proc via1 {x y} {
-  lappend ::vias($y) $x
+# track slots: name -> y (::t).  Every via on a slot records its x in ::pts(slot,side) so the
+# slot's met2 is drawn only as far as its connections reach (per half, or across for "full").
+proc sideof {x} { return [expr {$x < 0 ? -1 : 1}] }
+proc addpt {slot side x} { lappend ::pts($slot,$side) $x }
+proc via1 {x y {slot ""}} {
+  if {$slot ne ""} { addpt $slot [sideof $x] $x }
   G metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
   G metal2 [expr {$x-0.16}] [expr {$y-0.15}] [expr {$x+0.16}] [expr {$y+0.15}]
   G via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+  lappend ::v1($y) $x
 }
-proc via2 {x y} {
+proc via2 {x y {slot ""}} {
+  if {$slot ne ""} { addpt $slot [sideof $x] $x }
   G metal2 [expr {$x-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
   G metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
   G via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 proc track {y x1 x2} { G metal2 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
 proc trunk {x y1 y2} { G metal3 [expr {$x-0.2}] [expr {min($y1,$y2)-0.2}] [expr {$x+0.2}] [expr {max($y1,$y2)+0.2}] }
+# a target is a slot name (via1 onto that track), "r<y>" (plain met1 to y, e.g. a ring) or ""
+proc tgty {tgt} { return [expr {[string match r* $tgt] ? [string range $tgt 1 end] : $::t($tgt)}] }
 
 # --- one multi-finger MOS --------------------------------------------------------------
 # Local frame: diffusion [0,dw]x[0,wf], gate bar above it, gate contact left of it.
-# Column i (0..nf) is source when even.  Targets are global y of the met2 track (via1) or
-# of a ring (plain met1 overlap, flagged by a leading "r").
+# Column i (0..nf) is source when even.
 set P(cg) 0.06 ;# licon to gate
 proc pitch {l} { return [expr {$l + 0.17 + 2*$::P(cg)}] }
 proc dwidth {nf l} { return [expr {$nf*[pitch $l] + 0.29}] }
@@ -56,18 +72,17 @@ proc mos {type X oy flip mirror nf wf l stgt dtgt gtgt {name ""}} {
   R $diff 0 0 $dw $wf
   set p [pitch $l]
   set bar0 [expr {$wf + 0.13}]; set bar1 [expr {$wf + 0.40}]
-  set xs {}
   for {set i 0} {$i <= $nf} {incr i} {
     set cx [expr {0.145 + $i*$p}]
     R $dc    [expr {$cx-0.085}] 0.06 [expr {$cx+0.085}] [expr {$wf-0.06}]
     R locali [expr {$cx-0.085}] -0.02 [expr {$cx+0.085}] [expr {$wf+0.02}]
     R mcon   [expr {$cx-0.085}] 0.06 [expr {$cx+0.085}] [expr {$wf-0.06}]
     set tgt [expr {$i % 2 ? $dtgt : $stgt}]
-    set ring [string match r* $tgt]; set ty [string trimleft $tgt r]
+    set ty [tgty $tgt]
     set ly [expr {($ty - $oy)*$sy}]
     set lo [expr {min(0,$ly-0.16)}]; set hi [expr {max($wf,$ly+0.16)}]
     R metal1 [expr {$cx-0.13}] $lo [expr {$cx+0.13}] $hi
-    if {!$ring} { via1 [expr {$ox + $sx*$cx}] $ty }
+    if {![string match r* $tgt]} { via1 [expr {$ox + $sx*$cx}] $ty $tgt }
     if {$i < $nf} {
       set gx [expr {$cx + 0.085 + $::P(cg)}]
       R poly $gx -0.13 [expr {$gx+$l}] $bar1
@@ -82,9 +97,10 @@ proc mos {type X oy flip mirror nf wf l stgt dtgt gtgt {name ""}} {
   R mcon   -0.435 [expr {$gy-0.085}] -0.265 [expr {$gy+0.085}]
   R metal1 -0.48 [expr {$gy-0.16}] -0.22 [expr {$gy+0.16}]
   if {$gtgt ne ""} {
-    set ly [expr {($gtgt - $oy)*$sy}]
+    set ty [tgty $gtgt]
+    set ly [expr {($ty - $oy)*$sy}]
     R metal1 -0.48 [expr {min($gy,$ly)-0.16}] -0.22 [expr {max($gy,$ly)+0.16}]
-    via1 [expr {$ox - $sx*0.35}] $gtgt
+    via1 [expr {$ox - $sx*0.35}] $ty $gtgt
   }
   # record the device's global diffusion box and gate x spans (fault scripts use them)
   if {$name ne ""} {
@@ -96,11 +112,27 @@ proc mos {type X oy flip mirror nf wf l stgt dtgt gtgt {name ""}} {
     }
     set ::geom($name) $g
   }
-  # global centre of the gate pad (the dummies strap it to the ring)
+  # global centre of the gate pad
   return [list [expr {$ox - $sx*0.35}] [expr {$oy + $sy*$gy}]]
 }
 # height of a device from diffusion edge to top of the gate-contact li
 proc mosh {wf} { return [expr {$wf + 0.43}] }
+# Place device d in half "side" (-1 left, +1 right): its footprint starts xin from the axis,
+# gate pad on the axis side (padin 1) or the outer side; flip 1 = gate bar below the
+# diffusion, whose bar-side edge is at ybase.  Returns {padx pady} {column xs} footprint.
+proc dev {d side xin padin flip ybase stgt dtgt gtgt} {
+  lassign $::D($d) type nf wf l
+  set fw [footprint $nf $l]; set p [pitch $l]
+  set sx [expr {$side * ($padin ? 1 : -1)}]
+  set ox [expr {$side * ($padin ? $xin + 0.75 : $xin + $fw - 0.75)}]
+  set mirror [expr {$sx < 0}]
+  set X [expr {$mirror ? $ox - $fw + 0.75 : $ox - 0.75}]
+  set oy [expr {$flip ? $ybase + $wf : $ybase}]
+  set pad [mos $type $X $oy $flip $mirror $nf $wf $l $stgt $dtgt $gtgt $d[expr {$side < 0 ? "L" : "R"}]]
+  set cols {}
+  for {set i 0} {$i <= $nf} {incr i} { lappend cols [expr {$ox + $sx*(0.145 + $i*$p)}] }
+  return [list $pad $cols $fw]
+}
 
 # --- sizes -----------------------------------------------------------------------------
 array set C [array get ::comp]
@@ -108,13 +140,15 @@ if {![info exists C(nflp)]} { set C(nflp) 1 }   ;# older sizing files had no nfl
 if {$C(nfin) % 2} { error "layout needs an even nfin (got $C(nfin))" }
 set hin [expr {$C(nfin)/2}]
 set wfin [expr {double($C(win))/$C(nfin)}]
-set wft  [expr {double($C(wtail))/$C(nftail)}]
 set wfln [expr {double($C(wln))/$C(nfln)}]
 set wflp [expr {double($C(wlp))/$C(nflp)}]
+# the tail is split into two mirrored halves when it has an even finger count
+set tsplit [expr {$C(nftail) % 2 == 0}]
+set nft [expr {$tsplit ? $C(nftail)/2 : $C(nftail)}]
+set wft [expr {double($C(wtail))/$C(nftail)}]
 # every device: name -> {type nf wf l}
 array set D [list \
-  MT  [list n $C(nftail) $wft 0.15] \
-  M1  [list n $hin $wfin $C(lin)] M2 [list n $hin $wfin $C(lin)] \
+  MT  [list n $nft $wft 0.15] \
   MD  [list n 1 $C(wdum) $C(lin)] \
   M3  [list n $C(nfln) $wfln $C(lln)] M11 [list n 1 $C(winvn) 0.15] \
   M5  [list p $C(nflp) $wflp $C(llp)] M7 [list p 1 $C(wrst) 0.15] \
@@ -122,36 +156,61 @@ array set D [list \
 proc fw {d} { lassign $::D($d) t nf wf l; return [footprint $nf $l] }
 proc wf {d} { lassign $::D($d) t nf wf l; return $wf }
 proc maxwf {args} { set m 0; foreach d $args { set m [expr {max($m,[wf $d])}] }; return $m }
-# half-row widths (left halves, centre outward); the right halves mirror them
-set half(P) [expr {[fw M1] + [fw M2] + [fw MD]}]
-set half(L) [expr {[fw M3] + [fw M11]}]
-set half(U) [expr {[fw M5] + [fw M7] + [fw M9] + [fw M12]}]
-set half(T) [expr {[fw MT]/2.0}]
+
+# input half-row: gate groups from the axis out {gate-slot drain-slot fingers}.  Groups share
+# the tail (source) columns; after a group with an odd finger count the diffusion is broken.
+set ina [expr {($hin+1)/2}]; set inb [expr {$hin/2}]
+set ingroups {}
+foreach g [list [list G1 D1 $inb] [list G2 D2 $hin] [list G1 D1 $ina]] { if {[lindex $g 2] > 0} { lappend ingroups $g } }
+set pin_ [pitch $C(lin)]
+set IGAP 0.4                          ;# gap between input diffusion islands
+set inw 0; set isl 0
+foreach g $ingroups {
+  set n [lindex $g 2]; incr isl $n
+  if {$n % 2} { set inw [expr {$inw + $isl*$pin_ + 0.29 + $IGAP}]; set isl 0 }
+}
+if {$isl} { set inw [expr {$inw + $isl*$pin_ + 0.29 + $IGAP}] }
+set inw [expr {$inw - $IGAP}]         ;# diffusion extent of one input half-row
+
+# --- horizontal plan: distance of each row's first footprint from the axis -------------------
+set XC  0.8      ;# input row: its axis-side met1 clears the crossover (met1 to |u| 0.63)
+set XCL 0.6      ;# latch rows: pad on the axis side, its met1 clear of the crossover
+set XT  0.2
+set half(P) [expr {$XC + $inw + 0.4 + [fw MD]}]
+set half(L) [expr {$XCL + [fw M3] + [fw M11]}]
+set half(U) [expr {$XCL + [fw M5] + [fw M7] + [fw M12] + [fw M9]}]
+set half(T) [expr {$tsplit ? $XT + [fw MT] : [fw MT]/2.0}]
 set hw 0; foreach r {P L U T} { set hw [expr {max($hw,$half($r))}] }
-set hw [expr {max($hw, 4.6)}]      ;# room for the met3 trunk columns
 set rw 0.41                        ;# ring width
 set xin [expr {$hw + 0.5}]         ;# inner half-width of both rings
 set xrc [expr {$xin + $rw/2}]      ;# ring centre line x
-set tx [expr {$xin - 0.2}]         ;# met2 tracks span -tx..tx (avss tracks reach the ring)
 set TP 0.55                        ;# track pitch
-# trunk columns: clk at 0, pairs mirror
-array set col {xn -1.0 xp 1.0 on -2.0 op 2.0 outp -3.0 outn 3.0 vinp -4.0 vinn 4.0 clk 0.0}
+set TPX 1.35                       ;# pitch of the two slots of a crossover (partner nets)
 
 # --- vertical plan (y up), p-ring from y=0 ----------------------------------------------
-set y [expr {$rw + 0.9}]
-set yT $y;                          set y [expr {$y + [mosh [wf MT]] + 0.45}]
-set t(clkT) $y; set t(tail) [expr {$y + $TP}]; set y [expr {$t(tail) + 0.6}]
-set yP $y;                          set y [expr {$y + [mosh [maxwf M1 MD]] + 0.45}]
-foreach n {vinp vinn xnP xpP xnL xpL avssL} { set t($n) $y; set y [expr {$y + $TP}] }
-set y [expr {$y + 0.05}]
-set yL $y;                          set y [expr {$y + [mosh [maxwf M3 M11]] + 0.45}]
-foreach n {onL opL outpL outnL} { set t($n) $y; set y [expr {$y + $TP}] }
-set pr_top [expr {$y + 0.25}]       ;# inner edge of the p-ring top side
-set nr_bot [expr {$pr_top + $rw + 1.2}]
-set y [expr {$nr_bot + $rw + 0.55}]
-foreach n {outpU xnU onU clkU opU xpU outnU} { set t($n) $y; set y [expr {$y + $TP}] }
-set yU [expr {$y - $TP + 0.6 + 0.43}]     ;# pfet diffusion edge on the gate-bar side
-set nr_top [expr {$yU + [maxwf M5 M7 M9 M12] + 0.9}]
+set yT [expr {$rw + 0.9}]
+set t(CLKT) [expr {$yT + [mosh [wf MT]] + 0.45}]
+set t(TAIL) [expr {$t(CLKT) + $TP}]
+set t(G1)   [expr {$t(TAIL) + $TP}]
+set t(G2)   [expr {$t(G1) + $TPX}]
+set yP      [expr {$t(G2) + 0.9}]            ;# input row, gate bars below
+set wfP [expr {max($wfin, [wf MD])}]
+set t(D2)   [expr {$yP + $wfP + 0.45}]
+set t(D1)   [expr {$t(D2) + $TPX}]
+set yL      [expr {$t(D1) + 0.5}]            ;# latch nfets, gate bars above
+set t(LA)   [expr {$yL + [mosh [maxwf M3 M11]] + 0.45}]
+set t(LB)   [expr {$t(LA) + $TPX}]
+set t(LO) $t(LB)                             ;# outp|outn share LB's height, outside the op|on part
+set pr_top  [expr {$t(LB) + 0.45}]           ;# inner edge of the p-ring top side
+set nr_bot  [expr {$pr_top + $rw + 1.2}]
+set t(UCLK) [expr {$nr_bot + $rw + 0.55}]
+set t(UG)   [expr {$t(UCLK) + $TP}]
+set t(UO) $t(UG); set t(UX) $t(UG)          ;# outp and xn landings share UG's height
+set t(UD)   [expr {$t(UG) + $TP}]
+set yU      [expr {$t(UD) + 1.03}]           ;# pfet diffusion edge on the gate-bar side
+set nr_top  [expr {$yU + [maxwf M5 M7 M9 M12] + 0.9}]
+# slots drawn across the axis (self-symmetric nets); all others are per half
+set fullslots {CLKT TAIL}
 
 # --- guard rings ---------------------------------------------------------------------------
 proc ring {tap ct x1 y1 x2 y2} {
@@ -172,79 +231,188 @@ set xo [expr {$xin + $rw}]
 ring psd psc -$xo 0 $xo [expr {$pr_top + $rw}]
 ring nsd nsc -$xo $nr_bot $xo [expr {$nr_top + $rw}]
 G nwell [expr {-$xo-0.2}] [expr {$nr_bot-0.2}] [expr {$xo+0.2}] [expr {$nr_top+$rw+0.2}]
-set ringB [expr {$rw/2}]; set ringT [expr {$nr_top + $rw/2}]
+set ringB [expr {$rw/2}]; set ringT [expr {$nr_top + $rw/2}]; set ringPT [expr {$pr_top + $rw/2}]
 
-# --- devices -------------------------------------------------------------------------------
-# place a mirrored pair: left copy grows leftward from -x (pad outside), right copy mirrors it
-proc pair {d x oy flip st dt gt stR dtR gtR} {
-  lassign $::D($d) type nf wf l
-  set f [footprint $nf $l]
-  if {$flip} { set oy [expr {$oy + $wf}] }
-  set a [mos $type [expr {-$x-$f}] $oy $flip 0 $nf $wf $l $st $dt $gt ${d}L]
-  set b [mos $type $x $oy $flip 1 $nf $wf $l $stR $dtR $gtR ${d}R]
-  return [list $a $b]
+# --- input half-row (one diffusion per island, gate bars below, one contact per group) ------
+proc inrow {side} {
+  global C yP wfin XC IGAP ingroups
+  set l $C(lin); set p [pitch $l]; set wf $wfin
+  set gy [expr {$yP - 0.30}]                ;# gate contact centre, below the diffusion
+  # islands: lists of groups; an island ends after a group with an odd finger count
+  set islands {}; set cur {}
+  foreach g $ingroups {
+    lappend cur $g
+    if {[lindex $g 2] % 2} { lappend islands $cur; set cur {} }
+  }
+  if {[llength $cur]} { lappend islands $cur }
+  set u0 $XC
+  foreach isl $islands {
+    set k 0; foreach g $isl { incr k [lindex $g 2] }
+    set u1 [expr {$u0 + $k*$p + 0.29}]
+    G ndiff [expr {$side*$u0}] $yP [expr {$side*$u1}] [expr {$yP+$wf}]
+    set f 0; set fslot {}
+    foreach g $isl {
+      lassign $g gs ds n
+      set f0 $f
+      for {set j 0} {$j < $n} {incr j} {
+        set gx [expr {$u0 + 0.145 + $f*$p + 0.085 + $::P(cg)}]
+        G poly  [expr {$side*$gx}] [expr {$yP-0.435}] [expr {$side*($gx+$l)}] [expr {$yP+$wf+0.13}]
+        G nfet  [expr {$side*$gx}] $yP [expr {$side*($gx+$l)}] [expr {$yP+$wf}]
+        lappend fslot $ds; incr f
+      }
+      # gate bar over the group, contact below its first drain column, met1 down to its slot
+      set cu [expr {$u0 + 0.145 + ($f0+1)*$p}]
+      set b0 [expr {$u0 + 0.145 + $f0*$p + 0.085 + $::P(cg)}]
+      set b1 [expr {max($u0 + 0.145 + ($f-1)*$p + 0.085 + $::P(cg) + $l, $cu + 0.165)}]
+      G poly [expr {$side*$b0}] [expr {$yP-0.435}] [expr {$side*$b1}] [expr {$yP-0.165}]
+      set x [expr {$side*$cu}]
+      G polycont [expr {$x-0.085}] [expr {$gy-0.085}] [expr {$x+0.085}] [expr {$gy+0.085}]
+      G locali   [expr {$x-0.165}] [expr {$gy-0.085}] [expr {$x+0.165}] [expr {$gy+0.085}]
+      G mcon     [expr {$x-0.085}] [expr {$gy-0.085}] [expr {$x+0.085}] [expr {$gy+0.085}]
+      G metal1   [expr {$x-0.145}] [expr {$gy-0.145}] [expr {$x+0.145}] [expr {$gy+0.145}]
+      set ty $::t($gs)
+      G metal1   [expr {$x-0.13}] [expr {$ty-0.16}] [expr {$x+0.13}] $gy
+      via1 $x $ty $gs
+    }
+    # columns: even = source (TAIL, below), odd = drain of the finger on its left (above)
+    for {set c 0} {$c <= $k} {incr c} {
+      set x [expr {$side*($u0 + 0.145 + $c*$p)}]
+      set slot [expr {$c % 2 ? [lindex $fslot [expr {$c-1}]] : "TAIL"}]
+      G ndiffc [expr {$x-0.085}] [expr {$yP+0.06}] [expr {$x+0.085}] [expr {$yP+$wf-0.06}]
+      G mcon   [expr {$x-0.085}] [expr {$yP+0.06}] [expr {$x+0.085}] [expr {$yP+$wf-0.06}]
+      G locali [expr {$x-0.085}] [expr {$yP-0.02}] [expr {$x+0.085}] [expr {$yP+$wf+0.02}]
+      set ty $::t($slot)
+      G metal1 [expr {$x-0.13}] [expr {min($yP,$ty-0.16)}] [expr {$x+0.13}] [expr {max($yP+$wf,$ty+0.16)}]
+      via1 $x $ty $slot
+    }
+    set u0 [expr {$u1 + $IGAP}]
+  }
+  return [expr {$u0 - $IGAP}]
 }
-# tail: sources to the p-ring bottom, drains to tail, gate to clk
-lassign $D(MT) ty nf wf l
-mos n [expr {-[fw MT]/2.0}] $yT 0 0 $nf $wf $l r$ringB $t(tail) $t(clkT) MT
-# input row, ABBA: M1a M2a | M2b M1b with a dummy at each end
-set x 0
-pair M2 $x $yP 0 $t(tail) $t(xpP) $t(vinn) $t(tail) $t(xpP) $t(vinn); set x [expr {$x + [fw M2]}]
-pair M1 $x $yP 0 $t(tail) $t(xnP) $t(vinp) $t(tail) $t(xnP) $t(vinp); set x [expr {$x + [fw M1]}]
-# dummies: every terminal to avss with met1 straight into the ring side
-set ys r[expr {$yP-0.45}]
-set dpads [pair MD $x $yP 0 $ys $ys "" $ys $ys ""]
-lassign $D(MD) ty nf wf l
-foreach s {-1 1} pad $dpads {
+
+# crossover of two partner nets at the axis between slots sA and sB: net A runs on sA in the
+# left half and on sB in the right half, net B on sB left and sA right.  A turns at x=0 (met1 up
+# to ym, then met2 to sB); B turns at x=-g (met1 down to yc), crosses over A's met1 on met2 at
+# yc, and turns again at x=+g (met2 down to sA).  Both nets have the same total length, exactly
+# two via1 and (with TPX = 2*0.45 + 0.45) the same met1 length: their caps and resistances match.
+# (A resistance difference in the vinp|vinn gate paths is an input offset, the clk-edge kickback
+# flows through it; an on|op capacitance difference is one too.)
+set g_x 0.5
+proc xcross {sA sB} {
+  set yA $::t($sA); set yB $::t($sB); set g $::g_x
+  set d [expr {$yB > $yA ? 1 : -1}]
+  set yc [expr {$yA + $d*0.45}]; set ym [expr {$yA + $d*0.9}]
+  # A: via1 at (0,yA), met1 to (0,ym), via1, met2 on to sB
+  via1 0 $yA; via1 0 $ym
+  G metal1 -0.13 [expr {min($yA,$ym)-0.16}] 0.13 [expr {max($yA,$ym)+0.16}]
+  G metal2 -0.15 [expr {min($ym,$yB)-0.15}] 0.15 [expr {max($ym,$yB)+0.15}]
+  addpt $sA -1 0.0; addpt $sB 1 0.0
+  # B: via1 at (-g,yB), met1 to (-g,yc), via1, met2 across to x=+g and down to sA
+  via1 -$g $yB $sB; via1 -$g $yc
+  G metal1 [expr {-$g-0.13}] [expr {min($yB,$yc)-0.16}] [expr {-$g+0.13}] [expr {max($yB,$yc)+0.16}]
+  G metal2 [expr {-$g-0.15}] [expr {$yc-0.15}] [expr {$g+0.15}] [expr {$yc+0.15}]
+  G metal2 [expr {$g-0.15}] [expr {min($yA,$yc)-0.15}] [expr {$g+0.15}] [expr {max($yA,$yc)+0.15}]
+  addpt $sA 1 $g
+}
+
+# --- devices, both halves ----------------------------------------------------------------------
+foreach s {-1 1} {
+  # tail: sources to the p-ring bottom, drains to TAIL, gate to CLKT
+  if {$tsplit} { dev MT $s $XT 1 0 $yT r$ringB TAIL CLKT }
+  # input row and its dummy (every terminal to avss: met1 straight into the ring side)
+  set uend [inrow $s]
+  set ydm [expr {$yP + [wf MD] + 0.3}]
+  lassign [dev MD $s [expr {$uend + 0.4}] 0 1 $yP r$ydm r$ydm ""] pad cols
   lassign $pad gx gy
-  set xd [expr {$s*($x + [fw MD] - 0.75 - 0.145 - [pitch $l]) - $s*0.13}]
-  G metal1 [expr {min($xd,$s*$xrc)}] [expr {$yP-0.61}] [expr {max($xd,$s*$xrc)}] [expr {$yP-0.29}]
-  G metal1 [expr {min($gx,$s*$xrc)}] [expr {$gy-0.16}] [expr {max($gx,$s*$xrc)}] [expr {$gy+0.16}]
+  set xr [expr {$s*$xrc}]
+  G metal1 [expr {min([lindex $cols 0],$xr)-0.13}] [expr {$ydm-0.16}] [expr {max([lindex $cols 0],$xr)+0.13}] [expr {$ydm+0.16}]
+  G metal1 [expr {min([lindex $cols 1],$xr)-0.13}] [expr {$ydm-0.16}] [expr {max([lindex $cols 1],$xr)+0.13}] [expr {$ydm+0.16}]
+  G metal1 [expr {min($gx,$xr)}] [expr {$gy-0.16}] [expr {max($gx,$xr)}] [expr {$gy+0.16}]
+  # latch nfet (M3|M4): source xn|xp on D1, drain on|op on LA, gate (pad on the axis side) on LB;
+  # output nfet (M11|M13): source to the p-ring top, drain outp|outn on LO, gate on LA
+  set x $XCL
+  lassign [dev M3 $s $x 1 0 $yL D1 LA LB] - - f; set x [expr {$x + $f}]
+  lassign [dev M11 $s $x 0 0 $yL r$ringPT LO LA] - c11; set uo($s) [lindex $c11 1]
+  # pfet row, gate bars facing down: M5 (pad on the axis side), M7, M12, M9 outward
+  set x $XCL
+  lassign [dev M5 $s $x 1 1 $yU r$ringT UD UG] - - f; set x [expr {$x + $f}]
+  lassign [dev M7 $s $x 1 1 $yU r$ringT UD UCLK] - - f; set x [expr {$x + $f}]
+  lassign [dev M12 $s $x 1 1 $yU r$ringT UO UD] - c12 f; set x [expr {$x + $f}]
+  lassign [dev M9 $s $x 1 1 $yU r$ringT UX UCLK] - c9
+  set ux($s) [lindex $c9 1]
 }
-# latch nfets M3/M4 (centre) and output-inverter nfets M11/M13 (outside)
-pair M3 0 $yL 0 $t(xnL) $t(onL) $t(opL) $t(xpL) $t(opL) $t(onL)
-pair M11 [fw M3] $yL 0 $t(avssL) $t(outpL) $t(onL) $t(avssL) $t(outnL) $t(opL)
-# pfet row, gate bars facing down: M5 M7 M9 M12 from the centre out, mirrored
-set x 0
-pair M5 $x $yU 1 r$ringT $t(onU) $t(opU) r$ringT $t(opU) $t(onU); set x [expr {$x + [fw M5]}]
-pair M7 $x $yU 1 r$ringT $t(onU) $t(clkU) r$ringT $t(opU) $t(clkU); set x [expr {$x + [fw M7]}]
-pair M9 $x $yU 1 r$ringT $t(xnU) $t(clkU) r$ringT $t(xpU) $t(clkU); set x [expr {$x + [fw M9]}]
-pair M12 $x $yU 1 r$ringT $t(outpU) $t(onU) r$ringT $t(outnU) $t(opU)
+if {!$tsplit} { mos n [expr {-[fw MT]/2.0}] $yT 0 0 $nft $wft 0.15 r$ringB TAIL CLKT MT }
 
-# the tail track is reached from both rows: a met1 bar over it avoids same-net notches
-set vx $vias($t(tail))
-G metal1 [expr {[tcl::mathfunc::min {*}$vx]-0.13}] [expr {$t(tail)-0.16}] [expr {[tcl::mathfunc::max {*}$vx]+0.13}] [expr {$t(tail)+0.16}]
+# crossovers: vinp|vinn gates, xn|xp drains, on|op in the latch channel (the pfet gates get
+# op|on from there on their own trunk, which saves a second on|op crossover)
+xcross G1 G2
+xcross D1 D2
+xcross LA LB
 
-# --- tracks, trunks, pins --------------------------------------------------------------------
-foreach n [array names t] { track $t($n) -$tx $tx }
-foreach s {-1 1} { via1 [expr {$s*$xrc}] $t(avssL) }
-G metal2 -$xrc [expr {$t(avssL)-0.15}] $xrc [expr {$t(avssL)+0.15}]
-proc link {net args} {
-  set ys {}; foreach k $args { lappend ys $::t($k); via2 $::col($net) $::t($k) }
-  trunk $::col($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-}
-link xn xnP xnL xnU; link xp xpP xpL xpU
-link on onL onU;     link op opL opU
-link outp outpL outpU; link outn outnL outnU
-link vinp vinp; link vinn vinn; link clk clkT clkU
+# --- trunks (met3), pins ------------------------------------------------------------------------
 set ybot -1.0; set ytop [expr {$nr_top + $rw + 1.0}]
-foreach n {vinp vinn clk} { trunk $col($n) $ybot $t([expr {$n eq "clk" ? "clkT" : $n}]) }
-foreach n {outp outn} { trunk $col($n) $t(${n}U) $ytop }
+# left-half u of each trunk, from the axis out at 0.9 um pitch (met3 0.4 wide); the right half
+# mirrors it with the partner net.  Slot segments stretch to reach their trunk.
+set ug   [expr {$XCL + 0.4}]                          ;# op|on gates: LB (M3 pad) -> UG (M5 pad)
+set uclk [expr {$ug + 0.9}]                           ;# clk: between the gate and the drain trunk
+set uon  [expr {$ug + 1.8}]                           ;# on|op drains: LA -> UD
+set uv   $uon                                         ;# vinp|vinn: pin -> G1 (below the on trunk)
+set uout [expr {max(abs($uo(-1)), $uon + 0.9)}]       ;# outp|outn: LO -> UO -> pin
+set uxn  [expr {max(abs($ux(-1)), $uout + 0.9)}]      ;# xn|xp: D1 -> UX
+foreach s {-1 1} {
+  via2 [expr {$s*$ug}] $t(LB) LB;   via2 [expr {$s*$ug}] $t(UG) UG; trunk [expr {$s*$ug}] $t(LB) $t(UG)
+  via2 [expr {$s*$uv}] $t(G1) G1;   trunk [expr {$s*$uv}] $ybot $t(G1)
+  via2 [expr {$s*$uxn}] $t(D1) D1;  via2 [expr {$s*$uxn}] $t(UX) UX; trunk [expr {$s*$uxn}] $t(D1) $t(UX)
+  via2 [expr {$s*$uon}] $t(LA) LA;  via2 [expr {$s*$uon}] $t(UD) UD; trunk [expr {$s*$uon}] $t(LA) $t(UD)
+  via2 [expr {$s*$uout}] $t(LO) LO; via2 [expr {$s*$uout}] $t(UO) UO; trunk [expr {$s*$uout}] $t(LO) $ytop
+}
+# clk: pin -> CLKT at the axis, then two mirrored trunks (at uclk) up to UCLK, clear of every crossover
+# (a trunk over a crossover couples more to the net on the upper layer: clock charge
+# injected unequally into xn/xp or on/op is an input offset)
+via2 0 $t(CLKT) CLKT; trunk 0 $ybot $t(CLKT)
+foreach s {-1 1} { via2 [expr {$s*$uclk}] $t(CLKT) CLKT; via2 [expr {$s*$uclk}] $t(UCLK) UCLK; trunk [expr {$s*$uclk}] $t(CLKT) $t(UCLK) }
+property avesar_clk_trunks [format "%.3f %.3f" -$uclk $uclk]
+
+# met2 of every slot, only as far as its connections reach
+foreach n [lsort [array names t]] {
+  if {[lsearch $fullslots $n] >= 0} {
+    set xs {}; foreach s {-1 1} { if {[info exists pts($n,$s)]} { lappend xs {*}$pts($n,$s) } }
+    if {[llength $xs]} { track $t($n) [expr {[tcl::mathfunc::min {*}$xs]-0.16}] [expr {[tcl::mathfunc::max {*}$xs]+0.16}] }
+  } else {
+    foreach s {-1 1} {
+      if {![info exists pts($n,$s)]} continue
+      set xs $pts($n,$s)
+      track $t($n) [expr {[tcl::mathfunc::min {*}$xs]-0.16}] [expr {[tcl::mathfunc::max {*}$xs]+0.16}]
+    }
+  }
+}
+# via1 pads of one net closer than a pad width on one track: one met1 bar (no same-net notch)
+foreach y [array names v1] {
+  set xs [lsort -real -unique $v1($y)]
+  for {set i 1} {$i < [llength $xs]} {incr i} {
+    set a [lindex $xs [expr {$i-1}]]; set b [lindex $xs $i]
+    if {$b - $a < 0.4} { G metal1 [expr {$a-0.13}] [expr {$y-0.16}] [expr {$b+0.13}] [expr {$y+0.16}] }
+  }
+}
+
 # ports in the schematic's order
 proc pin {name idx layer x1 y1 x2 y2} {
   box [u $x1] [u $y1] [u $x2] [u $y2]
   label $name c $layer
   port make $idx
 }
+array set px [list vinp [expr {-$uv}] vinn $uv clk 0 outp [expr {-$uout}] outn $uout]
 set i 0
-foreach n {vinp vinn clk} { pin $n [incr i] metal3 [expr {$col($n)-0.2}] $ybot [expr {$col($n)+0.2}] [expr {$ybot+0.4}] }
-foreach n {outp outn} { pin $n [incr i] metal3 [expr {$col($n)-0.2}] [expr {$ytop-0.4}] [expr {$col($n)+0.2}] $ytop }
+foreach n {vinp vinn clk} { pin $n [incr i] metal3 [expr {$px($n)-0.2}] $ybot [expr {$px($n)+0.2}] [expr {$ybot+0.4}] }
+foreach n {outp outn} { pin $n [incr i] metal3 [expr {$px($n)-0.2}] [expr {$ytop-0.4}] [expr {$px($n)+0.2}] $ytop }
 pin avdd [incr i] metal1 -1.0 [expr {$nr_top}] 1.0 [expr {$nr_top+$rw}]
 pin avss [incr i] metal1 -$xo [expr {$pr_top}] -[expr {$xo-$rw}] [expr {$pr_top+$rw}]
 
 # internal nets get names for readable extracted netlists
-foreach n {xn xp on op} { box [u [expr {$col($n)-0.2}]] [u [expr {$t(${n}L)-0.2}]] [u [expr {$col($n)+0.2}]] [u [expr {$t(${n}L)+0.2}]]; label $n c metal3 }
-box [u -0.2] [u [expr {$t(tail)-0.15}]] [u 0.2] [u [expr {$t(tail)+0.15}]]; label tail c metal2
+proc nlabel {name layer x y} { box [u [expr {$x-0.1}]] [u [expr {$y-0.1}]] [u [expr {$x+0.1}]] [u [expr {$y+0.1}]]; label $name c $layer }
+nlabel xn metal3 -$uxn $t(D1); nlabel xp metal3 $uxn $t(D1)
+nlabel on metal3 -$uon $t(LA); nlabel op metal3 $uon $t(LA)
+nlabel tail metal2 0 $t(TAIL)
 # device boxes as cell properties: "x1 y1 x2 y2 (diffusion) gx1 gx2 ... (gates)", um
 foreach d [lsort [array names geom]] { property avesar_dev_$d [lmap v $geom($d) {format %.3f $v}] }
 
