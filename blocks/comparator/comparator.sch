@@ -25,14 +25,14 @@ C {lab_pin.sym} 20 30 0 1 {name=lMTs lab=avss}
 C {lab_pin.sym} 20 0 0 1 {name=lMTb lab=avss}
 T {tail switch: starts integration on clk rise} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M1
-W="tcleval($::comp(win))"
+W="tcleval($::comp(fin))"
 L="tcleval($::comp(lin))"
-nf="tcleval($::comp(nfin))"
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nf=1
+mult="tcleval($::comp(nfin))"
+ad="'W * 0.29 / 2'"
+pd="'W + 0.29'"
+as="'W * 0.29 / 2'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -42,16 +42,16 @@ C {lab_pin.sym} 280 -30 0 1 {name=lM1d lab=xn}
 C {lab_pin.sym} 240 0 0 0 {name=lM1g lab=vinp}
 C {lab_pin.sym} 280 30 0 1 {name=lM1s lab=tail}
 C {lab_pin.sym} 280 0 0 1 {name=lM1b lab=avss}
-T {input pair, sized from the Pelgrom fit} 220 50 0 0 0.2 0.2 {}
+T {input pair, sized from the Pelgrom fit; one device per drawn finger (mult)} 220 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2
-W="tcleval($::comp(win))"
+W="tcleval($::comp(fin))"
 L="tcleval($::comp(lin))"
-nf="tcleval($::comp(nfin))"
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nf=1
+mult="tcleval($::comp(nfin))"
+ad="'W * 0.29 / 2'"
+pd="'W + 0.29'"
+as="'W * 0.29 / 2'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -99,14 +99,14 @@ C {lab_pin.sym} 1020 0 0 0 {name=lMD2g lab=avss}
 C {lab_pin.sym} 1060 30 0 1 {name=lMD2s lab=avss}
 C {lab_pin.sym} 1060 0 0 1 {name=lMD2b lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M3
-W="tcleval($::comp(wln))"
+W="tcleval($::comp(fln))"
 L="tcleval($::comp(lln))"
-nf="tcleval($::comp(nfln))"
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nf=1
+mult="tcleval($::comp(nfln))"
+ad="'W * 0.29 / 2'"
+pd="'W + 0.29'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -118,14 +118,14 @@ C {lab_pin.sym} 1320 30 0 1 {name=lM3s lab=xn}
 C {lab_pin.sym} 1320 0 0 1 {name=lM3b lab=avss}
 T {latch nfets} 1260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M4
-W="tcleval($::comp(wln))"
+W="tcleval($::comp(fln))"
 L="tcleval($::comp(lln))"
-nf="tcleval($::comp(nfln))"
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nf=1
+mult="tcleval($::comp(nfln))"
+ad="'W * 0.29 / 2'"
+pd="'W + 0.29'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -136,14 +136,14 @@ C {lab_pin.sym} -20 220 0 0 {name=lM4g lab=on}
 C {lab_pin.sym} 20 250 0 1 {name=lM4s lab=xp}
 C {lab_pin.sym} 20 220 0 1 {name=lM4b lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=M5
-W="tcleval($::comp(wlp))"
+W="tcleval($::comp(flp))"
 L="tcleval($::comp(llp))"
-nf="tcleval($::comp(nflp))"
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nf=1
+mult="tcleval($::comp(nflp))"
+ad="'W * 0.29 / 2'"
+pd="'W + 0.29'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -155,14 +155,14 @@ C {lab_pin.sym} 280 190 0 1 {name=lM5s lab=avdd}
 C {lab_pin.sym} 280 220 0 1 {name=lM5b lab=avdd}
 T {latch pfets} 220 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 220 0 0 {name=M6
-W="tcleval($::comp(wlp))"
+W="tcleval($::comp(flp))"
 L="tcleval($::comp(llp))"
-nf="tcleval($::comp(nflp))"
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nf=1
+mult="tcleval($::comp(nflp))"
+ad="'W * 0.29 / 2'"
+pd="'W + 0.29'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8

@@ -142,6 +142,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach k {win lin nfin wln lln nfln wlp llp nflp wtail nftail wrst winvn winvp} {
         puts $h "set ::comp($k) [size::num [dict get $c $k]]"
     }
+    # finger widths: the schematic draws each finger as a device (mult), as the layout does, because
+    # the kit's mismatch model takes its narrow-width factor from the instance W, not W/nf
+    foreach {k w n} {fin win nfin fln wln nfln flp wlp nflp} {
+        puts $h "set ::comp($k) [size::num [expr {[dict get $c $w] / [dict get $c $n]}]]"
+    }
     puts $h "set ::comp(wdum) [size::num [dict get $c wdum]]   ;# one dummy finger each end of the pair row, L=lin"
     puts $h "set ::comp(sigma_pred) [format %.3f [dict get $c sigma_pred]]   ;# predicted input offset sigma, mV"
     puts $h "set ::comp(target) [size::num $opt(-target)]"

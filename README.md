@@ -49,7 +49,11 @@ fail.
 
 `blocks/mismatch/size.tcl` turns the fitted A_VT (and the offset target) into the comparator's
 sizes and writes `build/sizing/comparator.tcl`. The xschem schematic reads those values through
-`tcleval($::comp(...))` attributes, and the Magic layout script sources the same file.
+`tcleval($::comp(...))` attributes, and the Magic layout script sources the same file. The
+schematic draws each multi-finger device as one device per finger (`W` = finger width, `mult` =
+fingers), as the layout is drawn and extracted: the kit's mismatch model takes its narrow-width
+factor from the instance's `W`, so an `nf` device of the same total width would read up to 15 % less
+offset in the schematic Monte Carlo than its layout does.
 
 ## Specification and the UNMET list
 
