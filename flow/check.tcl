@@ -91,8 +91,7 @@ foreach id $::spec_rows {
       if {$stat eq "sigma"} {
         lassign [stats $vals] n m sd w
         set detail [format "MC n=%d mean=%.3g sigma=%.3g worst=%.3g" $n $m $sd $w]
-        # the brief defines the offset row over 40 fixed-seed runs: fewer do not count
-        if {$n < 40} { set margin -1; append detail " (fewer than 40 runs)" }
+        if {$n < $::mc_min_runs} { set margin -1; append detail " (fewer than $::mc_min_runs runs)" }
       } elseif {[llength $vals] > 1} {
         set detail "worst of [llength $vals]"
       }

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Run one bench of one block at one corner on one view; write its figures.
 # usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER SEED0 RUNS MC
-#   VIEW sch = xschem netlist, pex = Magic RC extraction. MC=1 uses the kit's mismatch section.
+#   VIEW sch = xschem netlist, pex = Magic RC extraction, pexc = Magic C extraction.
+#   MC=1 uses the kit's mismatch section.
 # Output: $BUILD/results/BLOCK/VIEW/BENCH_CORNER.fig, lines "figure value"; run folder
 # $BUILD/BLOCK/sim/VIEW/BENCH_CORNER holds the deck and the ngspice log. BUILD (env) defaults
 # to build; a fault test points it at its own run folder.
@@ -17,7 +18,7 @@ if {![dict exists $::corners $corner]} { puts "sim: unknown corner $corner"; exi
 lassign [dict get $::corners $corner] section temp vdd
 if {$mc} { append section _mm }
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
-set dut [dict get {sch %D/%B/netlist/%B_sim.spice pex %D/%B/pex/%B_rc.spice} $view]
+set dut [dict get {sch %D/%B/netlist/%B_sim.spice pex %D/%B/pex/%B_rc.spice pexc %D/%B/pex/%B_c.spice} $view]
 set dut [file normalize [string map [list %B $block %D $build] $dut]]
 if {![file exists $dut]} { puts "sim: FAIL $name: no netlist $dut"; exit 1 }
 set benchdir [file normalize blocks/$block/bench]

@@ -1,4 +1,6 @@
 # Spec table reader: spec/avesar.spec -> ::spec(ROW) dicts; one parser for every script.
+# The brief holds every Monte Carlo row over 40 fixed-seed runs: fewer never count, and CI never runs fewer.
+set ::mc_min_runs 40
 set ::specfile [file join [file dirname [file dirname [file normalize [info script]]]] spec avesar.spec]
 proc spec_read {} {
   set ::spec_rows {}

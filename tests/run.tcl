@@ -2,10 +2,9 @@
 # The test suite CI runs (make test): the main flow at CI counts, then the planted faults.
 # Each test is a shell command; its log is build/tests/NAME.log. Ends with "N passed, N failed".
 # Counts: Monte Carlo never below the brief's 40 runs for the offset row.
-set runs     [expr {[info exists env(RUNS)] ? $env(RUNS) : 40}]
-set fitruns  [expr {[info exists env(FIT_RUNS)] ? $env(FIT_RUNS) : 40}]
-if {$runs < 40} { set runs 40 }
-if {$fitruns < 40} { set fitruns 40 }
+source flow/spec.tcl
+set runs     [expr {max($::mc_min_runs, [info exists env(RUNS)] ? $env(RUNS) : 0)}]
+set fitruns  [expr {max($::mc_min_runs, [info exists env(FIT_RUNS)] ? $env(FIT_RUNS) : 0)}]
 file mkdir build/tests
 set passed 0; set failed 0; set t00 [clock seconds]
 # show: print the whole log (spec table, UNMET list, fit summary), not just the verdict
@@ -29,7 +28,7 @@ set M "make BLOCK=comparator RUNS=$runs FIT_RUNS=$fitruns"
 
 # -- a missing kit is reported by name as nokit and fails --------------------------------------
 t nokit {
-  for c in "tclsh flow/sim.tcl comparator tdec sch tt 1 1 0" "bash flow/netlist.sh comparator sim /tmp/nokit" \
+  for c in "tclsh flow/sim.tcl comparator cmrange sch tt 1 1 0" "bash flow/netlist.sh comparator sim /tmp/nokit" \
            "tclsh blocks/mismatch/run.tcl -seed0 1 -runs 2 -out /tmp/nokit" "bash flow/drc.sh comparator" \
            "bash flow/lvs.sh comparator"; do
     out=$(PDK_ROOT=/nonexistent $c 2>&1); rc=$?
@@ -57,15 +56,15 @@ t check     "tclsh flow/check.tcl" 1
 t datasheet "$M datasheet && head -40 blocks/comparator/datasheet.md"
 
 # -- planted faults: each must be caught by its own check ----------------------------------------
-t fault_minwidth {
+t fault_minwidth [string map [list @RUNS@ $::mc_min_runs] {
   F=build/faults/minwidth; rm -rf $F; mkdir -p $F
   tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target 3 -minwidth -out $F/sizing/comparator.tcl || exit 1
   bash flow/netlist.sh comparator sim $F/comparator/netlist $F/sizing/comparator.tcl || exit 1
-  BUILD=$F tclsh flow/sim.tcl comparator offset sch tt 1 40 1 || exit 1
+  BUILD=$F tclsh flow/sim.tcl comparator offset sch tt 1 @RUNS@ 1 || exit 1
   out=$(tclsh flow/check.tcl -results $F/results -block comparator -bench offset -view sch -corner tt); rc=$?
   echo "$out"
   [ $rc != 0 ] && echo "$out" | grep -q '^comp_offset .* FAIL' && echo "fault minwidth: caught by the offset row"
-}
+}]
 foreach f {noring short open missize spacing} {
   t fault_$f "bash tests/faults/run_layout_fault.sh $f" 1
 }

@@ -1,4 +1,7 @@
-* Input common-mode range: scan vcm, 1 mV differential, both polarities.
+* Input common-mode range and decision time: scan vcm, 1 mV differential (0.28 LSB of the
+* 10-bit, 3.6 Vpp-diff range), both polarities. Decision time: from the clk edge (50%) to the
+* deciding output crossing vdd/2; no crossing, or the other output also high, reads 99 ns.
+* The two decisions at the nominal vcm (0.9 V, the first point) are the tdec figures.
 * A vcm passes when the right output rises within @LIMIT(comp_tdec)@ ns of the clk edge and the
 * other stays low. Reports the ends of the passing range around 0.9 V and tdec per vcm
 * (up to and including the first failing point on each side).
@@ -43,6 +46,9 @@ foreach dir 0 1
           if vwrong < vh
             let td = (tout - tclk)*1e9
           end
+        end
+        if $vcm = 0.9
+          echo "FIG tdec $&td"
         end
         if td > $worst
           set worst = "$&td"

@@ -1,7 +1,8 @@
 * Input-referred offset, Monte Carlo over the kit's mismatch models.
 * Run k draws with seed @SEED0@+k. Each run's offset is found by bisection of the
 * differential input (11 steps over +/-60 mV: 59 uV resolution), one decision per step.
-* The decision is read 2 ns after the clk edge: 3x the slowest corner's 1 mV decision time.
+* The decision is read 2 ns after the clk edge, beyond the 1 mV decision time at every corner
+* and view (comp_tdec in the datasheet).
 .lib @LIB@ @SECTION@
 .include @DUT@
 .include @BENCHDIR@/tb_common.spice

@@ -52,8 +52,8 @@ sizes and writes `build/sizing/comparator.tcl`. The xschem schematic reads those
 `tcleval($::comp(...))` attributes, and the Magic layout script sources the same file. The
 schematic draws each multi-finger device as one device per finger (`W` = finger width, `mult` =
 fingers), as the layout is drawn and extracted: the kit's mismatch model takes its narrow-width
-factor from the instance's `W`, so an `nf` device of the same total width would read up to 15 % less
-offset in the schematic Monte Carlo than its layout does.
+factor from the instance's `W`, so an `nf` device of the same total width would read less offset
+in the schematic Monte Carlo than its layout does.
 
 ## Specification and the UNMET list
 
