@@ -11,6 +11,7 @@ FIT_SEED0  ?= 1000
 FIT_RUNS   ?= 100
 TARGET_MV  ?= 3
 JOBS       ?= $(shell nproc)
+FIT_JOBS   ?= 2
 MAKEFLAGS  += --no-print-directory
 export PDK_ROOT ?= /opt/pdk
 
@@ -27,8 +28,9 @@ SIZEDEP    := $(if $(filter $(BLOCK),$(SIZED)),$(SIZING))
 all: main
 main: deps
 	$(MAKE) fits
-	cp build/mismatch/report.md blocks/mismatch/report.md
+	cp build/mismatch/report.md build/mismatch/pelgrom.png build/mismatch/croon.png blocks/mismatch/
 	$(MAKE) sizing
+	cp build/sizing/sizing.md blocks/mismatch/
 	$(MAKE) -k sim drc lvs postsim BLOCK=comparator; \
 	  $(MAKE) datasheet BLOCK=comparator; tclsh flow/check.tcl
 
@@ -39,12 +41,18 @@ deps:
 	@bash flow/deps.sh
 
 # ---- mismatch study and sizing -----------------------------------------------------------------
-build/mismatch/fit.tcl: blocks/mismatch/run.tcl blocks/mismatch/fit.py $(wildcard blocks/mismatch/*.spice)
-	tclsh blocks/mismatch/run.tcl -seed0 $(FIT_SEED0) -runs $(FIT_RUNS) -out build/mismatch
+# both model decks; fit.tcl is the combined deck's (the flow's), fit_ngspice.tcl the other's
+build/mismatch/fit.tcl: blocks/mismatch/run.tcl blocks/mismatch/pairs.tcl blocks/mismatch/fit.py blocks/mismatch/plots.gp
+	tclsh blocks/mismatch/run.tcl -seed0 $(FIT_SEED0) -runs $(FIT_RUNS) -out build/mismatch -jobs $(FIT_JOBS)
 fits: build/mismatch/fit.tcl
 build/sizing/comparator.tcl: build/mismatch/fit.tcl blocks/mismatch/size.tcl
-	tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target $(TARGET_MV) -out $@
-sizing: $(SIZEDEP)
+	tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -other build/mismatch/fit_ngspice.tcl -target $(TARGET_MV) -out $@
+build/sizing/dac.tcl: build/mismatch/fit.tcl blocks/mismatch/size_dac.tcl
+	tclsh blocks/mismatch/size_dac.tcl -fit build/mismatch/fit.tcl -other build/mismatch/fit_ngspice.tcl -out $@
+build/sizing/sizing.md: build/sizing/comparator.tcl build/sizing/dac.tcl blocks/mismatch/sizing_md.tcl
+	tclsh blocks/mismatch/sizing_md.tcl -dir build/sizing
+# every sized block is sized in one step, the DAC's unit capacitor with the comparator
+sizing: $(SIZEDEP) build/sizing/dac.tcl build/sizing/sizing.md
 
 # ---- per block -------------------------------------------------------------------------------------
 $(B)/netlist/$(BLOCK)_sim.spice: blocks/$(BLOCK)/$(BLOCK).sch $(SIZEDEP)

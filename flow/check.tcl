@@ -60,7 +60,7 @@ proc judge {stat limit vals} {
   }
 }
 set unmet {}; set fails 0; set lines {}
-set hdr [format "%-13s %-4s %-6s %12s  %-9s %9s %-5s  %-8s %s" row view corner measured limit margin unit result detail]
+set hdr [format "%-13s %-4s %-10s %12s  %-9s %9s %-5s  %-8s %s" row view corner measured limit margin unit result detail]
 foreach id $::spec_rows {
   set r [dict get $::spec $id]
   dict with r {}
@@ -69,7 +69,7 @@ foreach id $::spec_rows {
   set lim [spec_limit $id]
   set op [dict get {max <= min >= absmax |x|<= sigma "s<="} $stat]
   if {![file isdirectory blocks/$block]} {
-    lappend lines [format "%-13s %-4s %-6s %12s  %-9s %9s %-5s  %-8s %s" $id - - - "$op$lim" - $unit "NOTBUILT" "brief: $brief"]
+    lappend lines [format "%-13s %-4s %-10s %12s  %-9s %9s %-5s  %-8s %s" $id - - - "$op$lim" - $unit "NOTBUILT" "brief: $brief"]
     if {$class eq "binding"} { lappend unmet "$id: not yet measured (block $block not built) - brief: $brief" }
     continue
   }
@@ -82,7 +82,7 @@ foreach id $::spec_rows {
       if {$conly ne "" && $corner ni $conly} continue
       set vals [values $resdir $block $view $bench $corner $figure]
       if {![llength $vals]} {
-        lappend lines [format "%-13s %-4s %-6s %12s  %-9s %9s %-5s  %-8s %s" $id $view $corner - "$op$lim" - $unit MISSING "no figure"]
+        lappend lines [format "%-13s %-4s %-10s %12s  %-9s %9s %-5s  %-8s %s" $id $view $corner - "$op$lim" - $unit MISSING "no figure"]
         set rowok 0; incr fails; continue
       }
       lassign [judge $stat $lim $vals] x margin
@@ -96,7 +96,7 @@ foreach id $::spec_rows {
         set detail "worst of [llength $vals]"
       }
       if {$margin < 0} { set rowok 0; if {$class eq "binding"} { incr fails } }
-      lappend lines [format "%-13s %-4s %-6s %12.4g  %-9s %9.3g %-5s  %-8s %s" $id $view $corner $x "$op$lim" $margin $unit $res $detail]
+      lappend lines [format "%-13s %-4s %-10s %12.4g  %-9s %9.3g %-5s  %-8s %s" $id $view $corner $x "$op$lim" $margin $unit $res $detail]
     }
   }
   if {!$rowok && $class eq "binding"} { lappend unmet "$id: not met (see table) - brief: $brief" }

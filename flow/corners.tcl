@@ -1,4 +1,6 @@
-# Corners: name -> {kit section, temperature C, supply V}.
+# Corners: name -> {kit section, temperature C, supply V [, model deck]}.
+# The deck is libs.tech/DECK/sky130.lib.spice, combined unless named: tt-ngspice runs the kit's
+# other deck (the original ngspice models, whose mismatch differs) so the model risk is measured.
 # The kit's 'sf' section behaves as fast nfet / slow pfet and 'fs' the reverse (checked with
 # tests/corner_labels.sh, run by make test); the names here follow the kit's sections.
 set ::corners {
@@ -7,4 +9,5 @@ set ::corners {
   ff {ff  -40 1.98}
   sf {sf  27  1.80}
   fs {fs  27  1.80}
+  tt-ngspice {tt 27 1.80 ngspice}
 }

@@ -11,11 +11,12 @@ source $here/corners.tcl
 source $here/spec.tcl
 lassign $argv block bench view corner seed0 runs mc
 set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A]
-set lib $kit/libs.tech/combined/sky130.lib.spice
 set name "sim $block $bench $view $corner"
-if {![file exists $lib]} { puts "nokit: $name"; exit 3 }
 if {![dict exists $::corners $corner]} { puts "sim: unknown corner $corner"; exit 2 }
-lassign [dict get $::corners $corner] section temp vdd
+lassign [dict get $::corners $corner] section temp vdd deck
+if {$deck eq ""} { set deck combined }
+set lib $kit/libs.tech/$deck/sky130.lib.spice
+if {![file exists $lib]} { puts "nokit: $name"; exit 3 }
 if {$mc} { append section _mm }
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
 set dut [dict get {sch %D/%B/netlist/%B_sim.spice pex %D/%B/pex/%B_rc.spice pexc %D/%B/pex/%B_c.spice} $view]
@@ -24,7 +25,7 @@ if {![file exists $dut]} { puts "sim: FAIL $name: no netlist $dut"; exit 1 }
 set benchdir [file normalize blocks/$block/bench]
 set run [file normalize $build/$block/sim/$view/${bench}_$corner]
 file mkdir $run $build/results/$block/$view
-file copy -force $kit/libs.tech/combined/spinit $run/.spiceinit
+file copy -force $kit/libs.tech/$deck/spinit $run/.spiceinit
 # limits a bench needs (e.g. the tdec limit inside the CM scan) come from the spec table
 proc subst_tokens {text} {
   upvar lib lib section section dut dut run run temp temp seed0 seed0 runs runs vdd vdd

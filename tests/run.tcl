@@ -30,7 +30,9 @@ set M "make BLOCK=comparator RUNS=$runs FIT_RUNS=$fitruns"
 t nokit {
   for c in "tclsh flow/sim.tcl comparator cmrange sch tt 1 1 0" "bash flow/netlist.sh comparator sim /tmp/nokit" \
            "tclsh blocks/mismatch/run.tcl -seed0 1 -runs 2 -out /tmp/nokit" "bash flow/drc.sh comparator" \
-           "bash flow/lvs.sh comparator"; do
+           "bash flow/lvs.sh comparator" "tclsh flow/sim.tcl comparator offset sch tt-ngspice 1 1 1" \
+           "tclsh blocks/mismatch/size_dac.tcl -fit tests/cases/fit_mim_combined.tcl -out /tmp/nokit/dac.tcl" \
+           "tclsh tests/mismatch_indep.tcl -dir /tmp/nokit -out /tmp/nokit/indep"; do
     out=$(PDK_ROOT=/nonexistent $c 2>&1); rc=$?
     echo "$out" | grep -q '^nokit' && [ $rc != 0 ] || { echo "not reported as nokit: $c ($rc): $out"; exit 1; }
     echo "$out" | grep '^nokit'
@@ -45,7 +47,15 @@ t spec_rules {
 t corner_labels "bash tests/corner_labels.sh" 1
 # -- main flow ------------------------------------------------------------------------------------------
 t fits      "$M fits" 1
-t sizing    "$M sizing && cat build/sizing/comparator.tcl" 1
+# the Croon check can fail: a measured point with a wrong rho, and its tolerance from each side
+t croon_check "tclsh tests/croon_check.tcl" 1
+# the MIM perimeter decision from each side of its limit
+t mim_check "tclsh tests/mim_check.tcl" 1
+# the fit's sigmas against another simulation and extraction (charge transient, constant-current Vt)
+t mismatch_indep "tclsh tests/mismatch_indep.tcl -selftest && tclsh tests/mismatch_indep.tcl -dir build/mismatch -out build/tests/indep" 1
+t sizing    "$M sizing && cat build/sizing/comparator.tcl build/sizing/sizing.md" 1
+# the DAC unit-capacitor prediction against a behavioural Monte Carlo, and its gates from each side
+t dac_sizing "tclsh tests/dac_sizing.tcl" 1
 t sim       "$M sim" 0
 t layout    "$M layout"
 t drc       "$M drc" 1

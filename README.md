@@ -11,23 +11,28 @@ numpy only for FFTs and fits.
     make          # the main job
     make test     # what CI runs; ends with "N passed, N failed"
 
-`make` runs the mismatch study (Monte Carlo on matched pairs, Pelgrom and Croon fits), sizes the
-comparator from the fits, takes the comparator through simulation at five corners, layout, DRC,
-LVS, extraction and post-layout simulation, prints the spec table with the UNMET list and writes
-`blocks/comparator/datasheet.md`. `make test` runs the same chain at CI counts (40 Monte Carlo
-runs) and then plants faults that the spec, DRC and LVS checks must catch.
+`make` runs the mismatch study (Monte Carlo on matched pairs of nfet_01v8, pfet_01v8 and
+cap_mim_m3_1 on both of the kit's model decks; Pelgrom, MIM and full Croon fits; plots), sizes the
+comparator and the DAC unit capacitor from the fits, takes the comparator through simulation at
+five corners (and its offset on the other model deck), layout, DRC, LVS, extraction and
+post-layout simulation, prints the spec table with the UNMET list and writes
+`blocks/mismatch/report.md`, `blocks/mismatch/sizing.md` and `blocks/comparator/datasheet.md`.
+`make test` runs the same chain at CI counts (40 Monte Carlo runs), the checks' just-past and
+just-inside cases and the independent comparisons, and then plants faults that the spec, DRC and
+LVS checks must catch.
 
-Both commands first run `flow/deps.sh`, which checks the tools and installs numpy from PyPI if it
-is missing. The project relies on what the `chip` machine carries: the sky130A kit in `$PDK_ROOT`
-(default /opt/pdk), ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30, tclsh 8.6 (with
-tcllib), Python 3 with numpy. No package named in the brief is missing here.
+Both commands first run `flow/deps.sh`, which checks the tools, installs numpy from PyPI and
+gnuplot (`gnuplot-nox`, Debian's package: the mismatch plots) if they are missing. The project
+relies on what the `chip` machine carries: the sky130A kit in `$PDK_ROOT` (default /opt/pdk),
+ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30, tclsh 8.6 (with tcllib), Python 3 with
+numpy. No package named in the brief is missing here.
 
 ## Flow, per block
 
     make sim|layout|drc|lvs|pex|postsim|check BLOCK=comparator
     make sim BLOCK=comparator BENCH=offset SEED0=1 RUNS=40
-    make fits FIT_RUNS=100 FIT_SEED0=1000      # mismatch Monte Carlo and fits
-    make sizing                                # build/sizing/comparator.tcl from the fits
+    make fits FIT_RUNS=100 FIT_SEED0=1000      # mismatch Monte Carlo and fits, both model decks
+    make sizing                                # build/sizing/{comparator,dac}.tcl and sizing.md
     make datasheet BLOCK=comparator
     make release                               # refuses while the UNMET list holds a row
 
@@ -40,15 +45,35 @@ fail.
 |---|---|
 | `spec/avesar.spec` | the one spec table: every row of the brief plus the comparator's derived rows |
 | `flow/` | shared scripts: netlist (xschem), sim (ngspice), layout, DRC, guard-ring check, LVS, PEX, spec check, datasheet |
-| `blocks/mismatch/` | matched-pair Monte Carlo, `fit.py` (Pelgrom, constant-term form, Croon), `size.tcl` (sizing as code), `report.md` |
+| `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`pairs.tcl`, `run.tcl`), `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
 | `blocks/comparator/` | StrongARM schematic and symbol, layout script, benches, `benches.mk`, generated `datasheet.md` |
 | `tests/` | `run.tcl` (the suite), `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
 | `build/` | run folders, never committed |
 
+## The mismatch study
+
+The kit carries two SPICE model sets, and their mismatch differs: `libs.tech/combined` (the
+recharacterised models the flow simulates with) and `libs.tech/ngspice` (the original set). The
+same netlist (`blocks/mismatch/pairs.tcl`: 12 MOS geometries of each type, W*L 0.063..30 um^2 at
+four lengths; 7 MIM shapes from 2x2 to 30x30 um and a 2x20 um strip) runs on both with the same
+seeds. `fit.py` fits both decks the same way and writes them side by side with every point's
+statistical error; the linear-regime Croon check (seed 000, eq. 7 and the improved eq. 8, rho
+measured, Rsd from the Y-function) passes where its error is within twice that statistical
+error, and otherwise names the term the model misses. The sizing uses the combined deck and
+prints what the ngspice deck predicts for the same sizes; the comparator's offset bench also runs
+on the ngspice deck (corner `tt-ngspice`). Tests: `tests/croon_check.tcl` and `tests/mim_check.tcl`
+(the checks from each side of their limits, and a wrong rho), `tests/mismatch_indep.tcl` (the
+fit's sigmas against a charge transient and constant-current Vt on the same draws),
+`tests/dac_sizing.tcl` (the DAC prediction against a behavioural Monte Carlo, `tests/dac_mc.py`).
+Plots are drawn by gnuplot (`blocks/mismatch/plots.gp`).
+
 ## One source of truth for sizes
 
 `blocks/mismatch/size.tcl` turns the fitted A_VT (and the offset target) into the comparator's
-sizes and writes `build/sizing/comparator.tcl`. The xschem schematic reads those values through
+sizes and writes `build/sizing/comparator.tcl`; `blocks/mismatch/size_dac.tcl` turns the fitted
+A_C into the DAC's unit capacitor (3 sigma |DNL| <= 0.3 LSB at the MSB transition, kT/C, the kit's
+minimum MIM size and spacing) and writes `build/sizing/dac.tcl`, which the DAC block reads and
+nothing else. The xschem schematic reads those values through
 `tcleval($::comp(...))` attributes, and the Magic layout script sources the same file. The
 schematic draws each multi-finger device as one device per finger (`W` = finger width, `mult` =
 fingers), as the layout is drawn and extracted: the kit's mismatch model takes its narrow-width
