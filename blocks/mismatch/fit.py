@@ -413,7 +413,11 @@ def write_report(out, Rs):
     for R in Rs:
         for typ in ("nfet", "pfet"):
             f = R["types"][typ]["fit"]
-            L.append("- %s, %s: r = Rsd*W = %.0f ohm.um, theta0 = %.3f 1/V" % (typ, R["deck"], f["rsd_w"], f["theta0"]))
+            rh = [p["rho"] for p in R["types"][typ]["pts"]]
+            L.append("- %s, %s: r = Rsd*W = %.0f ohm.um, theta0 = %.3f 1/V; rho from %+.2f to %+.2f%s"
+                     % (typ, R["deck"], f["rsd_w"], f["theta0"], min(rh), max(rh),
+                        " (|rho| >= 0.98 everywhere: this deck draws one random variable per device, so the "
+                        "max-gm beta moves only with Vt)" if min(abs(x) for x in rh) >= 0.98 else ""))
     L += ["", "### Linear regime (|VD| = %g V, |VG| = %g V): the check" % (d0["vlin"], VG_LIN), "",
           "The check passes where the improved model's |error| is within twice the one-sigma statistical "
           "error of the simulated sigma (±%.0f %% at %d runs). Where it does not, the last column names the "
