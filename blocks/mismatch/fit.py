@@ -232,8 +232,8 @@ def analyse(d):
         xb = np.array([p["beta0"] / p["w"] for p in pts])
         th = np.array([p["theta"] for p in pts])
         (rw, th0), *_ = np.linalg.lstsq(np.column_stack([xb, np.ones_like(xb)]), th, rcond=None)
-        rw = max(float(rw), 0.0)
-        f = {"rsd_w": rw, "theta0": float(th0)}
+        f = {"rsd_w": max(float(rw), 0.0), "rsd_w_fit": float(rw), "theta0": float(th0)}
+        rw = f["rsd_w"]
         for p in pts:
             p["rsd"] = rw / p["w"]
             lin = p["lin"]
@@ -242,14 +242,14 @@ def analyse(d):
                                 croon_check(lin["sim"], p["svt"], p["sb"], p["rho"], lin["gmid"],
                                             lin["gdrsd"], n))))
             lin["sb"], lin["rho"] = p["sb"], p["rho"]
-            lin["why"] = "" if lin["ok"] else diagnose(p["svt"], lin, lin["eq8"])
+            lin["why"] = "" if lin["ok"] else diagnose(p["svt"], lin, lin["eq8"], lin["vg"] - p["vt"])
             for s_ in p["sat"]:
                 s_["eq7"] = croon(p["svt"], p["sb"], p["rho"], s_["gmid"])
                 s_["err7"] = s_["eq7"] / s_["sim"] - 1
                 s_["tol"] = 2 * st
                 s_["sb"], s_["rho"] = p["sb"], p["rho"]
                 s_["ok"] = abs(s_["err7"]) <= s_["tol"]
-                s_["why"] = "" if s_["ok"] else diagnose(p["svt"], s_, s_["eq7"])
+                s_["why"] = "" if s_["ok"] else diagnose(p["svt"], s_, s_["eq7"], s_["vg"] - p["vt"])
         arr = np.array([(p["w"], p["l"], p["svt"], p["sb"], p["vt"]) for p in pts])
         x = 1 / np.sqrt(arr[:, 0] * arr[:, 1])
         f["avt"], f["rms_vt"] = fit_pelgrom(x, arr[:, 2])
@@ -279,18 +279,25 @@ def analyse(d):
     return R
 
 
-def diagnose(svt, q, pred):
-    """Name, with numbers, the term the Croon model misses at a failing point q (sim, gmid, nonlin, tol)."""
+def diagnose(svt, q, pred, vov):
+    """Name, with numbers, the term the Croon model misses at a failing point q (sim, gmid, nonlin, tol,
+    sb, rho); vov = |VG| - |Vt| of the mean device."""
     v = q["gmid"] * svt * 1e-1   # (gm/Id) sigma(dVt) in %
     e_nl = q["nonlin"] / q["sim"] - 1
     if abs(e_nl) <= q["tol"]:
-        return ("higher-order terms in dVt: (gm/Id)sigma(dVt) = %.0f %%, and Vt, beta pushed through the "
-                "mean I-V without linearising give %+.0f %% (within 2 sigma)" % (v, 100 * e_nl))
+        if v >= 10:
+            return ("higher-order terms in dVt: (gm/Id)sigma(dVt) = %.0f %%, and Vt, beta pushed through the "
+                    "mean I-V without linearising give %+.0f %% (within 2 sigma)" % (v, 100 * e_nl))
+        return ("the first-order form, not the parameters: (gm/Id)sigma(dVt) is only %.1f %%, yet Vt and beta "
+                "pushed through the mean I-V exactly give %+.0f %% (within 2 sigma): the two terms do not add "
+                "as eq. 7 assumes at this bias" % (v, 100 * e_nl))
+    where = ("near or below threshold (|VG| - |Vt| = %.2f V): a subthreshold term (slope, voff) that max-gm at "
+             "|VD| = 50 mV does not see" % vov if vov < 0.1 else
+             "at %.2f V of gate drive: mobility degradation, series resistance or velocity saturation" % vov)
     miss = q["sim"] ** 2 - pred ** 2
     if miss > 0:
         return ("a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by %+.0f %%; "
-                "%.3g of %.3g %%^2 unexplained (mobility degradation or series resistance differing between "
-                "the pair)" % (100 * e_nl, miss, q["sim"] ** 2))
+                "%.3g of %.3g %%^2 unexplained; %s" % (100 * e_nl, miss, q["sim"] ** 2, where))
     # over-prediction: the extracted mismatch reaches the current attenuated at this bias. Which factor
     # k on the beta term (as (1 - Gd Rsd) in eq. 8) would close it: b^2 k^2 - 2 rho v b k + v^2 - sim^2 = 0
     b, rho = q["sb"], q["rho"]
@@ -299,8 +306,8 @@ def diagnose(svt, q, pred):
     att = ("a factor %.2f on the beta term would close it" % max(ks) if ks else
            "no factor on the beta term alone closes it: the Vt term is attenuated too")
     return ("the model over-predicts by %+.0f %% (Vt, beta pushed through the mean I-V: %+.0f %%): the mismatch "
-            "extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity "
-            "saturation: a (1 - Gd Rsd)-like factor); %s" % (100 * (pred / q["sim"] - 1), 100 * e_nl, att))
+            "extracted at |VD| = 50 mV reaches the current attenuated here, %s, as (1 - Gd Rsd) does in eq. 8; "
+            "%s" % (100 * (pred / q["sim"] - 1), 100 * e_nl, where, att))
 
 
 # ---- output -----------------------------------------------------------------------------------------
@@ -414,8 +421,10 @@ def write_report(out, Rs):
         for typ in ("nfet", "pfet"):
             f = R["types"][typ]["fit"]
             rh = [p["rho"] for p in R["types"][typ]["pts"]]
-            L.append("- %s, %s: r = Rsd*W = %.0f ohm.um, theta0 = %.3f 1/V; rho from %+.2f to %+.2f%s"
-                     % (typ, R["deck"], f["rsd_w"], f["theta0"], min(rh), max(rh),
+            L.append("- %s, %s: r = Rsd*W = %.0f ohm.um%s, theta0 = %.3f 1/V; rho from %+.2f to %+.2f%s"
+                     % (typ, R["deck"], f["rsd_w"], "" if f["rsd_w_fit"] >= 0 else
+                        " (the fit gave %.0f: theta does not grow with beta0/W on this deck, so no Rsd is seen)" % f["rsd_w_fit"],
+                        f["theta0"], min(rh), max(rh),
                         " (|rho| >= 0.98 everywhere: this deck draws one random variable per device, so the "
                         "max-gm beta moves only with Vt)" if min(abs(x) for x in rh) >= 0.98 else ""))
     L += ["", "### Linear regime (|VD| = %g V, |VG| = %g V): the check" % (d0["vlin"], VG_LIN), "",
@@ -436,8 +445,9 @@ def write_report(out, Rs):
                     R["deck"], typ, p["w"], p["l"], q["gmid"], q["gdrsd"], p["rho"], pm(q["sim"], R["stat"]),
                     q["eq7"], 100 * q["err7"], q["eq8"], 100 * q["err8"], q["nonlin"],
                     "pass" if q["ok"] else "FAIL", q["why"]))
-    L += ["", "%d of %d linear-regime points fail the check; each failure names its missing term above."
-          % (nfail, sum(len(R["types"][t]["pts"]) for R in Rs for t in ("nfet", "pfet"))), ""]
+    L += ["", "%d of %d linear-regime points fail the check%s." % (
+          nfail, sum(len(R["types"][t]["pts"]) for R in Rs for t in ("nfet", "pfet")),
+          "; each failure names its missing term above" if nfail else ""), ""]
     L += ["### Saturation (|VD| = %g V) over the comparator's gate drives" % d0["vsat"], "",
           "Pair at CM 0.9 V: |VGS| 0.75-0.9 V; latch: up to 1.8 V. Eq. 7 with gm/Id of the saturated mean "
           "device (reported, not gated: the paper's model is for the linear regime).", "",

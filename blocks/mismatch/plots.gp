@@ -18,6 +18,7 @@ set xlabel "1/sqrt(WL)  (1/um)"
 set ylabel "sigma(dVt)  (mV)"
 set logscale xy
 set xrange [0.15:5]
+set xtics (0.2, 0.5, 1, 2, 5)
 # combined deck in blue, ngspice deck in red
 set title "nfet\\_01v8"
 plot f("combined","nfet") u 1:2:3 w yerr pt 7 lc rgb "#1f5fbf" t "combined", \
@@ -35,6 +36,7 @@ plot f("combined","pfet") u 1:2:3 w yerr pt 7 lc rgb "#1f5fbf" t "combined", \
      sqrt((Ac_ngspice_pfet*x)**2 + s0_ngspice_pfet**2) dt 2 lc rgb "#c03020" notitle
 set title "cap\\_mim\\_m3\\_1 (the 2x20 um shape: open marker)"
 set xrange [0.02:0.7]
+set xtics (0.03, 0.05, 0.1, 0.2, 0.5)
 set ylabel "sigma(dC/C)  (%)"
 plot f("combined","mim") u 1:2:3 w yerr pt 7 lc rgb "#1f5fbf" t "combined", \
      AC_combined*x lc rgb "#1f5fbf" t sprintf("A_C %.3f %%um", AC_combined), \
@@ -47,8 +49,9 @@ unset multiplot
 set output dir."/croon.png"
 set multiplot layout 1,2 title "Croon: predicted / simulated sigma(dId/Id) - 1 over gm/Id; band: ± 2 sigma statistical error (the check, linear regime)"
 unset logscale
+set xtics auto
 set xrange [0:32]
-set yrange [-0.6:0.6]
+set yrange [-0.7:1.2]
 set xlabel "gm/Id  (1/V)"
 set ylabel "predicted / simulated - 1"
 set key top right

@@ -83,7 +83,7 @@ Eq. 7: sigma^2(dId/Id) = sigma^2(dbeta/beta) + (gm/Id)^2 sigma^2(dVt) - 2 (gm/Id
 - nfet, combined: r = Rsd*W = 234 ohm.um, theta0 = 0.140 1/V; rho from -1.00 to -0.99 (|rho| >= 0.98 everywhere: this deck draws one random variable per device, so the max-gm beta moves only with Vt)
 - pfet, combined: r = Rsd*W = 315 ohm.um, theta0 = 0.055 1/V; rho from -1.00 to +1.00 (|rho| >= 0.98 everywhere: this deck draws one random variable per device, so the max-gm beta moves only with Vt)
 - nfet, ngspice: r = Rsd*W = 100 ohm.um, theta0 = 0.148 1/V; rho from -0.28 to +0.83
-- pfet, ngspice: r = Rsd*W = 0 ohm.um, theta0 = 0.049 1/V; rho from -0.87 to -0.42
+- pfet, ngspice: r = Rsd*W = 0 ohm.um (the fit gave -63: theta does not grow with beta0/W on this deck, so no Rsd is seen), theta0 = 0.049 1/V; rho from -0.87 to -0.42
 
 ### Linear regime (|VD| = 0.05 V, |VG| = 0.9 V): the check
 
@@ -140,7 +140,7 @@ The check passes where the improved model's |error| is within twice the one-sigm
 | ngspice | pfet | 30 | 1 | 17.30 | 0.000 | -0.70 | 2.87 ± 0.2 | 2.66 | -7.2% | 2.66 | -7.2% | 2.66 | pass |  |
 | ngspice | pfet | 15 | 2 | 17.46 | 0.000 | -0.74 | 2.91 ± 0.21 | 2.74 | -5.8% | 2.74 | -5.8% | 2.74 | pass |  |
 
-0 of 48 linear-regime points fail the check; each failure names its missing term above.
+0 of 48 linear-regime points fail the check.
 
 ### Saturation (|VD| = 0.9 V) over the comparator's gate drives
 
@@ -200,40 +200,40 @@ Pair at CM 0.9 V: |VGS| 0.75-0.9 V; latch: up to 1.8 V. Eq. 7 with gm/Id of the 
 38 of 240 saturation points (*) fall outside ± twice the statistical error; what each misses:
 
 - combined nfet 0.42/0.15 at |VG| 0.6 V: eq. 7 +35 %; higher-order terms in dVt: (gm/Id)sigma(dVt) = 173 %, and Vt, beta pushed through the mean I-V without linearising give -8 % (within 2 sigma)
-- combined nfet 0.42/0.5 at |VG| 1.8 V: eq. 7 -17 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -49 %; 4.67 of 15.4 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined nfet 2/0.5 at |VG| 1.8 V: eq. 7 -17 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -49 %; 0.267 of 0.872 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined nfet 5/0.5 at |VG| 1.8 V: eq. 7 -15 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -45 %; 0.0796 of 0.284 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined nfet 1/1 at |VG| 1.8 V: eq. 7 -16 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -45 %; 0.268 of 0.926 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined nfet 4/1 at |VG| 1.8 V: eq. 7 -17 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -48 %; 0.0625 of 0.205 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined nfet 10/1 at |VG| 1.8 V: eq. 7 -19 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -48 %; 0.0215 of 0.0613 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined nfet 30/1 at |VG| 1.8 V: eq. 7 -19 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -51 %; 0.00907 of 0.0258 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined nfet 15/2 at |VG| 1.8 V: eq. 7 -16 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -47 %; 0.00607 of 0.0202 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined pfet 0.42/0.15 at |VG| 1.8 V: eq. 7 -40 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -63 %; 11.6 of 18.2 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined pfet 1/0.15 at |VG| 1.8 V: eq. 7 -38 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -68 %; 3.51 of 5.68 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined pfet 4/0.15 at |VG| 1.8 V: eq. 7 -33 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -64 %; 1.1 of 1.99 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- combined pfet 10/0.15 at |VG| 1.8 V: eq. 7 -32 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -63 %; 0.343 of 0.631 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 0.42/0.15 at |VG| 0.6 V: eq. 7 -20 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -28 %; 2.27e+03 of 6.39e+03 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 0.42/0.15 at |VG| 1.8 V: eq. 7 +28 %; higher-order terms in dVt: (gm/Id)sigma(dVt) = 3 %, and Vt, beta pushed through the mean I-V without linearising give +7 % (within 2 sigma)
-- ngspice nfet 1/0.15 at |VG| 0.6 V: eq. 7 -27 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -32 %; 1.51e+03 of 3.26e+03 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 1/0.15 at |VG| 0.75 V: eq. 7 -16 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -18 %; 330 of 1.12e+03 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 4/0.15 at |VG| 0.6 V: eq. 7 -25 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -29 %; 366 of 831 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 4/0.15 at |VG| 0.75 V: eq. 7 -18 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -19 %; 96.3 of 294 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 4/0.15 at |VG| 1.8 V: eq. 7 +78 %; the model over-predicts by +78 % (Vt, beta pushed through the mean I-V: +80 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); a factor 0.54 on the beta term would close it
-- ngspice nfet 10/0.15 at |VG| 0.6 V: eq. 7 -40 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -41 %; 207 of 324 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 10/0.15 at |VG| 0.75 V: eq. 7 -18 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -18 %; 18.4 of 57.2 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 10/0.15 at |VG| 1.8 V: eq. 7 +22 %; higher-order terms in dVt: (gm/Id)sigma(dVt) = 0 %, and Vt, beta pushed through the mean I-V without linearising give +10 % (within 2 sigma)
-- ngspice nfet 0.42/0.5 at |VG| 0.6 V: eq. 7 -21 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -25 %; 705 of 1.88e+03 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 0.42/0.5 at |VG| 1.8 V: eq. 7 +38 %; the model over-predicts by +38 % (Vt, beta pushed through the mean I-V: +48 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); a factor 0.73 on the beta term would close it
-- ngspice nfet 2/0.5 at |VG| 0.6 V: eq. 7 -30 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -31 %; 229 of 455 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 2/0.5 at |VG| 1.8 V: eq. 7 +17 %; higher-order terms in dVt: (gm/Id)sigma(dVt) = 1 %, and Vt, beta pushed through the mean I-V without linearising give +9 % (within 2 sigma)
-- ngspice nfet 5/0.5 at |VG| 0.6 V: eq. 7 -30 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -31 %; 82.2 of 162 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 1/1 at |VG| 0.6 V: eq. 7 -30 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -31 %; 104 of 206 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 4/1 at |VG| 0.6 V: eq. 7 -24 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -25 %; 27.1 of 64.1 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 4/1 at |VG| 1.8 V: eq. 7 +26 %; the model over-predicts by +26 % (Vt, beta pushed through the mean I-V: +17 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); a factor 0.72 on the beta term would close it
-- ngspice nfet 10/1 at |VG| 0.6 V: eq. 7 -19 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -21 %; 14 of 40.2 %^2 unexplained (mobility degradation or series resistance differing between the pair)
-- ngspice nfet 10/1 at |VG| 1.8 V: eq. 7 +37 %; the model over-predicts by +37 % (Vt, beta pushed through the mean I-V: +57 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); a factor 0.74 on the beta term would close it
-- ngspice nfet 30/1 at |VG| 1.8 V: eq. 7 +77 %; the model over-predicts by +77 % (Vt, beta pushed through the mean I-V: +108 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); a factor 0.60 on the beta term would close it
-- ngspice nfet 15/2 at |VG| 0.6 V: eq. 7 -15 %; higher-order terms in dVt: (gm/Id)sigma(dVt) = 3 %, and Vt, beta pushed through the mean I-V without linearising give -14 % (within 2 sigma)
-- ngspice nfet 15/2 at |VG| 0.75 V: eq. 7 +15 %; the model over-predicts by +15 % (Vt, beta pushed through the mean I-V: +15 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); no factor on the beta term alone closes it: the Vt term is attenuated too
-- ngspice nfet 15/2 at |VG| 0.9 V: eq. 7 +16 %; the model over-predicts by +16 % (Vt, beta pushed through the mean I-V: +16 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); no factor on the beta term alone closes it: the Vt term is attenuated too
-- ngspice nfet 15/2 at |VG| 1.8 V: eq. 7 +114 %; the model over-predicts by +114 % (Vt, beta pushed through the mean I-V: +162 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here (series resistance, velocity saturation: a (1 - Gd Rsd)-like factor); a factor 0.57 on the beta term would close it
+- combined nfet 0.42/0.5 at |VG| 1.8 V: eq. 7 -17 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -49 %; 4.67 of 15.4 %^2 unexplained; at 1.17 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined nfet 2/0.5 at |VG| 1.8 V: eq. 7 -17 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -49 %; 0.267 of 0.872 %^2 unexplained; at 1.16 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined nfet 5/0.5 at |VG| 1.8 V: eq. 7 -15 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -45 %; 0.0796 of 0.284 %^2 unexplained; at 1.17 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined nfet 1/1 at |VG| 1.8 V: eq. 7 -16 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -45 %; 0.268 of 0.926 %^2 unexplained; at 1.19 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined nfet 4/1 at |VG| 1.8 V: eq. 7 -17 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -48 %; 0.0625 of 0.205 %^2 unexplained; at 1.20 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined nfet 10/1 at |VG| 1.8 V: eq. 7 -19 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -48 %; 0.0215 of 0.0613 %^2 unexplained; at 1.20 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined nfet 30/1 at |VG| 1.8 V: eq. 7 -19 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -51 %; 0.00907 of 0.0258 %^2 unexplained; at 1.20 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined nfet 15/2 at |VG| 1.8 V: eq. 7 -16 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -47 %; 0.00607 of 0.0202 %^2 unexplained; at 1.23 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined pfet 0.42/0.15 at |VG| 1.8 V: eq. 7 -40 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -63 %; 11.6 of 18.2 %^2 unexplained; at 1.09 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined pfet 1/0.15 at |VG| 1.8 V: eq. 7 -38 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -68 %; 3.51 of 5.68 %^2 unexplained; at 1.06 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined pfet 4/0.15 at |VG| 1.8 V: eq. 7 -33 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -64 %; 1.1 of 1.99 %^2 unexplained; at 1.01 V of gate drive: mobility degradation, series resistance or velocity saturation
+- combined pfet 10/0.15 at |VG| 1.8 V: eq. 7 -32 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -63 %; 0.343 of 0.631 %^2 unexplained; at 1.00 V of gate drive: mobility degradation, series resistance or velocity saturation
+- ngspice nfet 0.42/0.15 at |VG| 0.6 V: eq. 7 -20 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -28 %; 2.27e+03 of 6.39e+03 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.15 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 0.42/0.15 at |VG| 1.8 V: eq. 7 +28 %; the first-order form, not the parameters: (gm/Id)sigma(dVt) is only 3.1 %, yet Vt and beta pushed through the mean I-V exactly give +7 % (within 2 sigma): the two terms do not add as eq. 7 assumes at this bias
+- ngspice nfet 1/0.15 at |VG| 0.6 V: eq. 7 -27 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -32 %; 1.51e+03 of 3.26e+03 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.16 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 1/0.15 at |VG| 0.75 V: eq. 7 -16 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -18 %; 330 of 1.12e+03 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.01 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 4/0.15 at |VG| 0.6 V: eq. 7 -25 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -29 %; 366 of 831 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.12 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 4/0.15 at |VG| 0.75 V: eq. 7 -18 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -19 %; 96.3 of 294 %^2 unexplained; near or below threshold (|VG| - |Vt| = 0.03 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 4/0.15 at |VG| 1.8 V: eq. 7 +78 %; the model over-predicts by +78 % (Vt, beta pushed through the mean I-V: +80 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 1.08 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; a factor 0.54 on the beta term would close it
+- ngspice nfet 10/0.15 at |VG| 0.6 V: eq. 7 -40 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -41 %; 207 of 324 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.11 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 10/0.15 at |VG| 0.75 V: eq. 7 -18 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -18 %; 18.4 of 57.2 %^2 unexplained; near or below threshold (|VG| - |Vt| = 0.04 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 10/0.15 at |VG| 1.8 V: eq. 7 +22 %; the first-order form, not the parameters: (gm/Id)sigma(dVt) is only 0.4 %, yet Vt and beta pushed through the mean I-V exactly give +10 % (within 2 sigma): the two terms do not add as eq. 7 assumes at this bias
+- ngspice nfet 0.42/0.5 at |VG| 0.6 V: eq. 7 -21 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -25 %; 705 of 1.88e+03 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.04 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 0.42/0.5 at |VG| 1.8 V: eq. 7 +38 %; the model over-predicts by +38 % (Vt, beta pushed through the mean I-V: +48 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 1.16 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; a factor 0.73 on the beta term would close it
+- ngspice nfet 2/0.5 at |VG| 0.6 V: eq. 7 -30 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -31 %; 229 of 455 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.04 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 2/0.5 at |VG| 1.8 V: eq. 7 +17 %; the first-order form, not the parameters: (gm/Id)sigma(dVt) is only 0.8 %, yet Vt and beta pushed through the mean I-V exactly give +9 % (within 2 sigma): the two terms do not add as eq. 7 assumes at this bias
+- ngspice nfet 5/0.5 at |VG| 0.6 V: eq. 7 -30 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -31 %; 82.2 of 162 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.04 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 1/1 at |VG| 0.6 V: eq. 7 -30 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -31 %; 104 of 206 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.01 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 4/1 at |VG| 0.6 V: eq. 7 -24 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -25 %; 27.1 of 64.1 %^2 unexplained; near or below threshold (|VG| - |Vt| = -0.00 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 4/1 at |VG| 1.8 V: eq. 7 +26 %; the model over-predicts by +26 % (Vt, beta pushed through the mean I-V: +17 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 1.20 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; a factor 0.72 on the beta term would close it
+- ngspice nfet 10/1 at |VG| 0.6 V: eq. 7 -19 %; a mismatch term beyond Vt and beta: pushed through the mean I-V they still miss by -21 %; 14 of 40.2 %^2 unexplained; near or below threshold (|VG| - |Vt| = 0.01 V): a subthreshold term (slope, voff) that max-gm at |VD| = 50 mV does not see
+- ngspice nfet 10/1 at |VG| 1.8 V: eq. 7 +37 %; the model over-predicts by +37 % (Vt, beta pushed through the mean I-V: +57 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 1.21 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; a factor 0.74 on the beta term would close it
+- ngspice nfet 30/1 at |VG| 1.8 V: eq. 7 +77 %; the model over-predicts by +77 % (Vt, beta pushed through the mean I-V: +108 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 1.22 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; a factor 0.60 on the beta term would close it
+- ngspice nfet 15/2 at |VG| 0.6 V: eq. 7 -15 %; the first-order form, not the parameters: (gm/Id)sigma(dVt) is only 3.4 %, yet Vt and beta pushed through the mean I-V exactly give -14 % (within 2 sigma): the two terms do not add as eq. 7 assumes at this bias
+- ngspice nfet 15/2 at |VG| 0.75 V: eq. 7 +15 %; the model over-predicts by +15 % (Vt, beta pushed through the mean I-V: +15 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 0.18 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; no factor on the beta term alone closes it: the Vt term is attenuated too
+- ngspice nfet 15/2 at |VG| 0.9 V: eq. 7 +16 %; the model over-predicts by +16 % (Vt, beta pushed through the mean I-V: +16 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 0.33 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; no factor on the beta term alone closes it: the Vt term is attenuated too
+- ngspice nfet 15/2 at |VG| 1.8 V: eq. 7 +114 %; the model over-predicts by +114 % (Vt, beta pushed through the mean I-V: +162 %): the mismatch extracted at |VD| = 50 mV reaches the current attenuated here, at 1.23 V of gate drive: mobility degradation, series resistance or velocity saturation, as (1 - Gd Rsd) does in eq. 8; a factor 0.57 on the beta term would close it
