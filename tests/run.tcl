@@ -63,6 +63,8 @@ t lvs       "$M lvs" 1
 t pex       "$M pex" 1
 t postsim   "$M postsim" 0
 t check     "tclsh flow/check.tcl" 1
+# the sizing's offset prediction against the transistor-level Monte Carlo, on both decks
+t offset_prediction "tclsh tests/offset_prediction.tcl" 1
 t datasheet "$M datasheet && head -40 blocks/comparator/datasheet.md"
 
 # -- planted faults: each must be caught by its own check ----------------------------------------

@@ -64,7 +64,9 @@ prints what the ngspice deck predicts for the same sizes; the comparator's offse
 on the ngspice deck (corner `tt-ngspice`). Tests: `tests/croon_check.tcl` and `tests/mim_check.tcl`
 (the checks from each side of their limits, and a wrong rho), `tests/mismatch_indep.tcl` (the
 fit's sigmas against a charge transient and constant-current Vt on the same draws),
-`tests/dac_sizing.tcl` (the DAC prediction against a behavioural Monte Carlo, `tests/dac_mc.py`).
+`tests/dac_sizing.tcl` (the DAC prediction against a behavioural Monte Carlo, `tests/dac_mc.py`),
+`tests/offset_prediction.tcl` (the sizing's offset prediction against the comparator's
+transistor-level Monte Carlo, on both decks).
 Plots are drawn by gnuplot (`blocks/mismatch/plots.gp`).
 
 ## One source of truth for sizes
