@@ -326,12 +326,8 @@ proc indep::main {argv} {
         set opt($k) $v
     }
     if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { puts stderr "mismatch_indep: -jobs must be >= 1"; return 2 }
-    foreach d $opt(-decks) {
-        if {$d ni $pairs::decks} { puts stderr "mismatch_indep: unknown deck $d (one of $pairs::decks)"; return 2 }
-        foreach f [pairs::kit $d] {
-            if {![file exists $f]} { puts "nokit: mismatch_indep (missing $f)"; return 3 }
-        }
-    }
+    set bad [pairs::check_decks $opt(-decks) mismatch_indep]
+    if {$bad ne ""} { puts [lindex $bad 1]; return [lindex $bad 0] }
     set dir [file normalize $opt(-dir)]
     set out [file normalize $opt(-out)]
     set t00 [clock milliseconds]

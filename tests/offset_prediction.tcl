@@ -8,9 +8,18 @@
 # between model bins (3.4 or 7.4 mV.um per device), so its per-length fit, carried by the wide
 # devices, over-predicts the comparator's 1.5 um fingers.
 #   tclsh tests/offset_prediction.tcl [-build build]
+# Before the real comparison, the tolerance itself is tried just inside and just past each end.
 array set opt {-build build}
 array set opt $argv
 set lo 0.6; set hi 1.4
+proc within {r} { expr {$r >= $::lo && $r <= $::hi} }
+set rc 0
+foreach {r expect} [list [expr {$lo*0.99}] 0 [expr {$lo*1.01}] 1 [expr {$hi*0.99}] 1 [expr {$hi*1.01}] 0 0.5 0 2.0 0] {
+    set got [within $r]
+    puts [format "tolerance case measured/predicted %.4f: %s (expected %s)" $r \
+        [expr {$got ? "pass" : "fail"}] [expr {$expect ? "pass" : "fail"}]]
+    if {$got != $expect} { set rc 1 }
+}
 set sz $opt(-build)/sizing/comparator.tcl
 if {![file exists $sz]} { puts "offset_prediction: no $sz"; exit 1 }
 source $sz
@@ -24,13 +33,12 @@ proc sigma {f} {
     set q 0.0; foreach x $v { set q [expr {$q + ($x-$m)**2}] }
     list [expr {sqrt($q/($n-1))}] $n
 }
-set rc 0
 foreach {corner key gate} {tt sigma_pred 1 tt-ngspice sigma_pred_other 0} {
     set s [sigma $opt(-build)/results/comparator/sch/offset_$corner.fig]
     if {$s eq "" || ![info exists ::comp($key)]} { puts "offset_prediction: no $corner offset or no $key"; set rc 1; continue }
     lassign $s sd n
     set r [expr {$sd / $::comp($key)}]
-    set ok [expr {$r >= $lo && $r <= $hi}]
+    set ok [within $r]
     puts [format "%-11s predicted %.3f mV  measured %.3f mV (n=%d)  measured/predicted %.3f  %s" $corner \
         $::comp($key) $sd $n $r [expr {$gate ? ($ok ? "pass \[$lo, $hi\]" : "FAIL \[$lo, $hi\]") : "(reported)"}]]
     if {$gate && !$ok} { set rc 1 }

@@ -28,6 +28,18 @@ proc pairs::kit {deck} {
     return [list $pdk/sky130A/libs.tech/$deck/sky130.lib.spice $pdk/sky130A/libs.tech/$deck/spinit]
 }
 
+# One check of the decks asked for, for every script that runs this netlist: an unknown deck is
+# a usage error (code 2), a missing kit file is `nokit: WHO (missing FILE)` (code 3); "" when fine.
+proc pairs::check_decks {decks who} {
+    foreach d $decks {
+        if {$d ni $pairs::decks} { return [list 2 "$who: unknown deck $d (one of $pairs::decks)"] }
+        foreach f [kit $d] {
+            if {![file exists $f]} { return [list 3 "nokit: $who (missing $f)"] }
+        }
+    }
+    return ""
+}
+
 # devices in netlist order: {kind idx side W L}, kind n, p (MOS) or c (MIM)
 proc pairs::devices {} {
     variable geoms; variable caps

@@ -16,12 +16,8 @@ foreach {k v} $argv {
 }
 if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { puts stderr "-jobs must be >= 1"; exit 2 }
 if {![string is integer -strict $opt(-runs)] || $opt(-runs) < 2} { puts stderr "-runs must be >= 2"; exit 2 }
-foreach d $opt(-decks) {
-    if {$d ni $pairs::decks} { puts stderr "unknown deck $d (one of $pairs::decks)"; exit 2 }
-    foreach f [pairs::kit $d] {
-        if {![file exists $f]} { puts "nokit: mismatch (missing $f)"; exit 3 }
-    }
-}
+set bad [pairs::check_decks $opt(-decks) mismatch]
+if {$bad ne ""} { puts [lindex $bad 1]; exit [lindex $bad 0] }
 
 set out [file normalize $opt(-out)]
 file mkdir $out

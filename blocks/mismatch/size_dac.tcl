@@ -29,7 +29,7 @@
 
 namespace eval dac {
     variable here  [file dirname [file normalize [info script]]]
-    variable vref  1.8       ;# vrefp - vrefn, V
+    variable vref            ;# vrefp - vrefn, V: the nominal supply (tt corner), set below
     variable grid  0.05      ;# unit width grid, um
     variable nb    10        ;# the converter
     variable nb12  12        ;# the 12-bit option, reported with the same unit
@@ -39,6 +39,8 @@ namespace eval dac {
 # the spec table and the corners (limits and temperatures are read there, never retyped)
 uplevel #0 [list source [file join $dac::here .. .. flow spec.tcl]]
 uplevel #0 [list source [file join $dac::here .. .. flow corners.tcl]]
+# the references span the nominal analog supply: vrefp = avdd, vrefn = avss at tt
+set dac::vref [lindex [dict get $::corners tt] 2]
 
 # Kit values: minimum/maximum MIM size from Magic's device defaults, spacing and enclosure from
 # the KLayout DRC deck. A missing file is reported as nokit (errorcode DAC NOKIT).
