@@ -1,7 +1,7 @@
 # avesar: one flow for every block.
 #   make                       the main job: mismatch fits, sizing, comparator to sign-off, spec table, datasheet
 #   make test                  what CI runs (short counts, planted faults), ends with "N passed, N failed"
-#   make sim|layout|drc|lvs|pex|postsim|check BLOCK=comparator [BENCH=offset SEED0=1 RUNS=100]
+#   make sim|layout|drc|lvs|pex|postsim|check BLOCK=comparator [BENCH=offset CORNER=tt SEED0=1 RUNS=100]
 #   make fits | sizing | datasheet | release | clean
 SHELL      := /bin/bash
 BLOCK      ?= comparator
@@ -15,14 +15,31 @@ FIT_JOBS   ?= 2
 MAKEFLAGS  += --no-print-directory
 export PDK_ROOT ?= /opt/pdk
 
+# Bad input stops here, in one line, before any rule runs: an unknown block, bench or corner, or a
+# sizing file given that does not exist (make would otherwise fall through to the default goal).
+BLOCKS     := $(patsubst blocks/%/benches.mk,%,$(wildcard blocks/*/benches.mk))
+$(if $(filter $(BLOCK),$(BLOCKS)),,$(error unknown block '$(BLOCK)' (blocks: $(BLOCKS))))
 include blocks/$(BLOCK)/benches.mk
 BENCH      ?= $(BENCHES)
+$(if $(filter-out $(BENCHES),$(BENCH)),$(error unknown bench '$(filter-out $(BENCHES),$(BENCH))' of $(BLOCK) (benches: $(BENCHES))))
+# CORNER=c runs the benches asked for at that corner only (those that have it)
+ALLCORNERS := $(sort $(foreach b,$(BENCH),$(CORNERS_$(b))))
+$(if $(CORNER),$(if $(filter $(CORNER),$(ALLCORNERS)),,$(error unknown corner '$(CORNER)' for $(BLOCK) $(BENCH) (corners: $(ALLCORNERS)))))
+corners     = $(if $(CORNER),$(filter $(CORNER),$(CORNERS_$(1))),$(CORNERS_$(1)))
 B          := build/$(BLOCK)
-figs        = $(foreach b,$(BENCH),$(foreach c,$(CORNERS_$(b)),build/results/$(BLOCK)/$(1)/$(b)_$(c).fig))
-SIZING     := build/sizing/$(BLOCK).tcl
-# blocks sized by the mismatch study; others carry no sizing file
+figs        = $(foreach b,$(BENCH),$(foreach c,$(call corners,$(b)),build/results/$(BLOCK)/$(1)/$(b)_$(c).fig))
+# blocks sized by the mismatch study; others carry no sizing file. SIZING=file netlists and lays
+# out the block with another sizing file (it must exist).
 SIZED      := comparator
+ifeq ($(origin SIZING),command line)
+$(if $(wildcard $(SIZING)),,$(error missing sizing file '$(SIZING)'))
+SIZEDEP    := $(SIZING)
+SIZEOPT    := -sizing $(SIZING)
+else
+SIZING     := build/sizing/$(BLOCK).tcl
 SIZEDEP    := $(if $(filter $(BLOCK),$(SIZED)),$(SIZING))
+SIZEOPT    :=
+endif
 
 .PHONY: all main test deps fits sizing netlist sim layout drc lvs pex postsim check datasheet release clean
 all: main
@@ -38,7 +55,7 @@ test: deps
 	tclsh tests/run.tcl
 
 deps:
-	@bash flow/deps.sh
+	@tclsh flow/deps.tcl
 
 # ---- mismatch study and sizing -----------------------------------------------------------------
 # both model decks; fit.tcl is the combined deck's (the flow's), fit_ngspice.tcl the other's
@@ -55,34 +72,37 @@ build/sizing/sizing.md: build/sizing/comparator.tcl build/sizing/dac.tcl blocks/
 sizing: $(SIZEDEP) build/sizing/dac.tcl build/sizing/sizing.md
 
 # ---- per block -------------------------------------------------------------------------------------
+# Every bench is an xschem testbench, blocks/BLOCK/bench/tb_BENCH.sch; flow/sim.tcl netlists it with
+# the corner's settings (and, for pex, the extracted netlist in place of the schematic) and runs it.
 $(B)/netlist/$(BLOCK)_sim.spice: blocks/$(BLOCK)/$(BLOCK).sch $(SIZEDEP)
-	bash flow/netlist.sh $(BLOCK) sim $(B)/netlist $(SIZING)
+	tclsh flow/netlist.tcl $(BLOCK) sim $(B)/netlist $(SIZING)
 netlist: $(B)/netlist/$(BLOCK)_sim.spice
 
-build/results/$(BLOCK)/sch/%.fig: $(B)/netlist/$(BLOCK)_sim.spice blocks/$(BLOCK)/bench/*.spice
-	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) sch $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(or $(MC_$(firstword $(subst _, ,$*))),0)
-build/results/$(BLOCK)/pex/%.fig: $(B)/pex/$(BLOCK)_rc.spice blocks/$(BLOCK)/bench/*.spice
-	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) pex $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(or $(MC_$(firstword $(subst _, ,$*))),0)
+TBS        := blocks/$(BLOCK)/$(BLOCK).sch blocks/$(BLOCK)/bench/tb_*.sch
+build/results/$(BLOCK)/sch/%.fig: $(TBS) $(SIZEDEP)
+	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) sch $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(SIZEOPT)
+build/results/$(BLOCK)/pex/%.fig: $(B)/pex/$(BLOCK)_rc.spice $(TBS)
+	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) pex $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(SIZEOPT)
 
 # sim and postsim always rerun what they are asked for (new seeds, new counts), then check it
-sim: netlist
+sim:
 	rm -f $(call figs,sch)
 	$(MAKE) -j$(JOBS) $(call figs,sch)
-	tclsh flow/check.tcl -block $(BLOCK) -view sch -bench "$(BENCH)"
+	tclsh flow/check.tcl -block $(BLOCK) -view sch -bench "$(BENCH)" $(if $(CORNER),-corner $(CORNER))
 postsim: $(B)/pex/$(BLOCK)_rc.spice
 	rm -f $(call figs,pex)
 	$(MAKE) -j$(JOBS) $(call figs,pex)
-	tclsh flow/check.tcl -block $(BLOCK) -view pex -bench "$(BENCH)"
+	tclsh flow/check.tcl -block $(BLOCK) -view pex -bench "$(BENCH)" $(if $(CORNER),-corner $(CORNER))
 
 $(B)/layout/$(BLOCK).gds: blocks/$(BLOCK)/layout.tcl $(SIZEDEP)
-	bash flow/layout.sh $(BLOCK)
+	tclsh flow/layout.tcl $(BLOCK) $(SIZEOPT)
 layout: $(B)/layout/$(BLOCK).gds
 drc: layout
-	bash flow/drc.sh $(BLOCK)
+	tclsh flow/drc.tcl $(BLOCK)
 lvs: layout
-	bash flow/lvs.sh $(BLOCK)
+	tclsh flow/lvs.tcl $(BLOCK)
 $(B)/pex/$(BLOCK)_rc.spice: $(B)/layout/$(BLOCK).gds
-	bash flow/pex.sh $(BLOCK)
+	tclsh flow/pex.tcl $(BLOCK)
 pex: $(B)/pex/$(BLOCK)_rc.spice
 check:
 	tclsh flow/check.tcl -block $(BLOCK)

@@ -1,58 +1,76 @@
 #!/usr/bin/env tclsh
-# Run one bench of one block at one corner on one view; write its figures.
-# usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER SEED0 RUNS MC
-#   VIEW sch = xschem netlist, pex = Magic RC extraction, pexc = Magic C extraction.
-#   MC=1 uses the kit's mismatch section.
-# Output: $BUILD/results/BLOCK/VIEW/BENCH_CORNER.fig, lines "figure value"; run folder
-# $BUILD/BLOCK/sim/VIEW/BENCH_CORNER holds the deck and the ngspice log. BUILD (env) defaults
-# to build; a fault test points it at its own run folder.
+# Run one testbench of one block at one corner on one view; write its figures.
+# usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER ?SEED0 RUNS? ?-sizing FILE?
+#   BENCH names blocks/BLOCK/bench/tb_BENCH.sch, drawn in xschem. VIEW sch = the block's
+#   schematic, pex = its Magic RC extraction, pexc = its C-only extraction (build/BLOCK/pex).
+#   CORNER is a name of flow/corners.tcl. SEED0/RUNS (default 1 and 1) reach the bench's Monte
+#   Carlo loop; whether a bench is Monte Carlo is the bench's own (its models block).
+#   -sizing: the sizing file the block is netlisted with (default build/sizing/BLOCK.tcl).
+# The testbench is netlisted by xschem with these settings (flow/tb.tcl), then run by ngspice
+# (one thread) in its run folder $BUILD/BLOCK/sim/VIEW/BENCH_CORNER; its "FIG name value" lines
+# go to $BUILD/results/BLOCK/VIEW/BENCH_CORNER.fig. BUILD (env) defaults to build.
+# Exit 0 when figures were written, 1 when the run failed, 2 for bad input, 3 for no kit.
 set here [file dirname [file normalize [info script]]]
+source $here/kit.tcl
 source $here/corners.tcl
-source $here/spec.tcl
-lassign $argv block bench view corner seed0 runs mc
-set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A]
+source $here/netlist.tcl
+set root [file dirname $here]
+
+set sizing ""
+set args {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {$a eq "-sizing"} { set sizing [file normalize [lindex $argv [incr i]]] } else { lappend args $a }
+}
+if {[llength $args] ni {4 6}} {
+    puts "usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER ?SEED0 RUNS? ?-sizing FILE?"; exit 2
+}
+lassign $args block bench view corner seed0 runs
+if {$seed0 eq ""} { set seed0 1; set runs 1 }
 set name "sim $block $bench $view $corner"
-if {![dict exists $::corners $corner]} { puts "sim: unknown corner $corner"; exit 2 }
-lassign [dict get $::corners $corner] section temp vdd deck
+proc bad {msg} { puts "sim: $msg"; exit 2 }
+if {![file exists $root/blocks/$block/$block.sch]} { bad "unknown block $block (no blocks/$block/$block.sch)" }
+set sch $root/blocks/$block/bench/tb_$bench.sch
+if {![file exists $sch]} {
+    set have [lmap f [lsort [glob -nocomplain -directory $root/blocks/$block/bench tb_*.sch]] {string range [file rootname [file tail $f]] 3 end}]
+    bad "unknown bench $bench of $block (benches: $have)"
+}
+if {$view ni {sch pex pexc}} { bad "unknown view $view (sch, pex or pexc)" }
+if {![dict exists $::corners $corner]} { bad "unknown corner $corner (corners: [dict keys $::corners])" }
+if {![string is integer -strict $seed0] || ![string is integer -strict $runs] || $runs < 1} {
+    bad "SEED0 and RUNS must be integers, RUNS >= 1 (got '$seed0' '$runs')"
+}
+kit::need $name
+set deck [lindex [dict get $::corners $corner] 3]
 if {$deck eq ""} { set deck combined }
-set lib $kit/libs.tech/$deck/sky130.lib.spice
-if {![file exists $lib]} { puts "nokit: $name"; exit 3 }
-if {$mc} { append section _mm }
+
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
-set dut [dict get {sch %D/%B/netlist/%B_sim.spice pex %D/%B/pex/%B_rc.spice pexc %D/%B/pex/%B_c.spice} $view]
-set dut [file normalize [string map [list %B $block %D $build] $dut]]
-if {![file exists $dut]} { puts "sim: FAIL $name: no netlist $dut"; exit 1 }
-set benchdir [file normalize blocks/$block/bench]
-set run [file normalize $build/$block/sim/$view/${bench}_$corner]
+set build [file normalize $build]
+set settings [dict create corner $corner view $view seed0 $seed0 runs $runs]
+if {$view ne "sch"} {
+    set dut $build/$block/pex/${block}_[dict get {pex rc pexc c} $view].spice
+    if {![file exists $dut]} { puts "sim: FAIL $name: no extracted netlist $dut (make pex BLOCK=$block)"; exit 1 }
+    dict set settings dut $dut
+}
+set run $build/$block/sim/$view/${bench}_$corner
+file delete -force $run
 file mkdir $run $build/results/$block/$view
-file copy -force $kit/libs.tech/$deck/spinit $run/.spiceinit
-# limits a bench needs (e.g. the tdec limit inside the CM scan) come from the spec table
-proc subst_tokens {text} {
-  upvar lib lib section section dut dut run run temp temp seed0 seed0 runs runs vdd vdd
-  set text [string map [list @LIB@ $lib @SECTION@ $section @DUT@ $dut @BENCHDIR@ $run \
-      @TEMP@ $temp @SEED0@ $seed0 @RUNS@ $runs @VDD@ $vdd] $text]
-  while {[regexp {@LIMIT\((\w+)\)@} $text -> row]} {
-    set text [string map [list "@LIMIT($row)@" [spec_limit $row]] $text]
-  }
-  return $text
-}
-foreach f [glob -directory $benchdir *.spice] {
-  set fh [open $f]; set t [read $fh]; close $fh
-  set fh [open $run/[file tail $f] w]; puts -nonewline $fh [subst_tokens $t]; close $fh
-}
+if {[catch {netlist::bench $block $sch $run $settings $sizing} net]} { puts "sim: FAIL $name: $net"; exit 1 }
+file copy -force [kit::path spinit $deck] $run/.spiceinit
+
 set t0 [clock milliseconds]
-set rc [catch {exec ngspice -b $run/$bench.spice >& $run/ngspice.log} err]
+set rc [catch {exec sh -c "cd '$run' && ngspice -b [file tail $net]" >& $run/ngspice.log} err]
 set fh [open $run/ngspice.log]; set log [read $fh]; close $fh
 set figs {}
 foreach line [split $log \n] {
-  if {[regexp {^FIG\s+(\S+)\s+(\S+)} $line -> k v]} { lappend figs "$k $v" }
+    if {[regexp {^FIG\s+(\S+)\s+(\S+)} $line -> k v]} { lappend figs "$k $v" }
 }
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
 set out $build/results/$block/$view/${bench}_$corner.fig
-if {$rc || ![llength $figs] || [regexp -line {^(Error|ERROR).*} $log bad] && ![llength $figs]} {
-  file delete -force $out
-  puts "sim: FAIL $name ([expr {$rc ? "ngspice error" : "no figures"}]; see $run/ngspice.log)"
-  exit 1
+if {$rc || ![llength $figs]} {
+    file delete -force $out
+    puts "sim: FAIL $name ([expr {$rc ? "ngspice error" : "no figures"}]; see $run/ngspice.log)"
+    exit 1
 }
 set fh [open $out w]; puts $fh [join $figs \n]; close $fh
 puts [format "sim: %-40s %3d figures  %6.1f s" "$block $bench $view $corner" [llength $figs] $dt]

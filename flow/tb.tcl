@@ -1,0 +1,60 @@
+# Bench settings of the xschem testbenches (blocks/BLOCK/bench/tb_*.sch), loaded by ./xschemrc.
+# A testbench reads them through tcleval() attributes: the models and temperature of the corner,
+# the supply, the Monte Carlo seeds and run count, limits from the spec table, and which view of
+# the block it simulates. flow/netlist.tcl sets ::tb(...) before xschem starts; an interactive
+# session gets the defaults below (tt, the schematic, seeds from 1, 3 runs) and the sizes of
+# build/sizing/*.tcl (make sizing).
+namespace eval tb { variable here [file dirname [file normalize [info script]]] }
+source $tb::here/kit.tcl
+source $tb::here/corners.tcl
+source $tb::here/spec.tcl
+foreach {k v} {corner tt view sch seed0 1 runs 3} {
+  if {![info exists ::tb($k)]} { set ::tb($k) $v }
+}
+if {![info exists ::tb(sized)]} {
+  foreach f [lsort [glob -nocomplain [file dirname $tb::here]/build/sizing/*.tcl]] { source $f }
+}
+
+proc tb::corner {} {
+  if {![dict exists $::corners $::tb(corner)]} { error "tb: unknown corner $::tb(corner)" }
+  return [dict get $::corners $::tb(corner)]
+}
+# model deck of the corner: combined unless the corner names another
+proc tb::deck {} {
+  set d [lindex [corner] 3]
+  expr {$d eq "" ? "combined" : $d}
+}
+proc tb::vdd {} { lindex [corner] 2 }
+
+# the kit's models at the corner (the mismatch section when mc is 1) and its temperature
+proc tb::models {{mc 0}} {
+  lassign [corner] section temp
+  if {$mc} { append section _mm }
+  return ".lib [kit::path lib [deck]] $section\n.temp $temp"
+}
+
+# ngspice variables the control script reads: Monte Carlo seeds and runs, and any spec limits
+# named, as `set lim_ROW = value`
+proc tb::controls {args} {
+  set t ".control\nset seed0 = $::tb(seed0)\nset runs = $::tb(runs)\n"
+  foreach row $args { append t "set lim_$row = [spec_limit $row]\n" }
+  return "$t.endc"
+}
+
+# The block under test: its schematic (view sch) or its extraction (pex: RC, pexc: C only).
+# The instance's schematic= attribute names the subcircuit, spice_sym_def supplies it: for the
+# schematic view xschem descends into the block's schematic as usual; for an extracted view the
+# subcircuit BLOCK_pex wraps the extracted netlist, whose own BLOCK subcircuit is local to the
+# wrapper and so does not collide with the schematic's.
+proc tb::cell {block} {
+  expr {$::tb(view) eq "sch" ? $block : "${block}_pex"}
+}
+proc tb::dut {block pins} {
+  if {$::tb(view) eq "sch"} { return "" }
+  if {[info exists ::tb(dut)]} {
+    set f $::tb(dut)
+  } else {
+    set f [file dirname $tb::here]/build/$block/pex/${block}_[dict get {pex rc pexc c} $::tb(view)].spice
+  }
+  return ".subckt ${block}_pex $pins\n.include $f\nx1 $pins $block\n.ends"
+}
