@@ -17,6 +17,8 @@ export PDK_ROOT ?= /opt/pdk
 
 # Bad input stops here, in one line, before any rule runs: an unknown block, bench or corner, or a
 # sizing file given that does not exist (make would otherwise fall through to the default goal).
+# a target list that comes out empty must not fall through to the default goal: bound the nesting
+$(if $(filter-out 0 1 2,$(MAKELEVEL)),$(error make nested $(MAKELEVEL) deep (a target list came out empty)))
 BLOCKS     := $(patsubst blocks/%/benches.mk,%,$(wildcard blocks/*/benches.mk))
 $(if $(filter $(BLOCK),$(BLOCKS)),,$(error unknown block '$(BLOCK)' (blocks: $(BLOCKS))))
 include blocks/$(BLOCK)/benches.mk

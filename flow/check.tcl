@@ -21,6 +21,17 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
   }
 }
 if {[catch spec_read err]} { puts "check: $err"; exit 2 }
+source $here/corners.tcl
+# what a restriction names must exist: one line naming it, exit 2
+proc bad {msg} { puts "check: $msg"; exit 2 }
+set known_blocks [lsort -unique [concat [lmap r $::spec_rows {dict get $::spec $r block}] \
+    [lmap d [glob -nocomplain -type d blocks/*] {file tail $d}]]]
+if {$only ne "" && $only ni $known_blocks} { bad "unknown block $only (blocks: $known_blocks)" }
+if {$vonly ne "" && $vonly ni {sch pex}} { bad "unknown view $vonly (sch or pex)" }
+foreach c $conly { if {![dict exists $::corners $c]} { bad "unknown corner $c (corners: [dict keys $::corners])" } }
+set known_benches [lmap r $::spec_rows {dict get $::spec $r bench}]
+foreach f [glob -nocomplain blocks/*/bench/tb_*.sch] { lappend known_benches [string range [file rootname [file tail $f]] 3 end] }
+foreach b $bonly { if {$b ni $known_benches} { bad "unknown bench $b (benches: [lsort -unique $known_benches])" } }
 if {![catch {exec git tag --list} tags] && [string trim $tags] ne ""} { set released 1 } else { set released 0 }
 
 # expected views and corners per bench, from blocks/B/benches.mk

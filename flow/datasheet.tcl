@@ -8,6 +8,9 @@ source $here/spec.tcl
 source $here/corners.tcl
 spec_read
 set block [lindex $argv 0]
+if {[llength $argv] != 1 || ![file exists blocks/$block/benches.mk]} {
+  puts "datasheet: unknown block '$block' (usage: tclsh flow/datasheet.tcl BLOCK)"; exit 2
+}
 set res build/results/$block
 proc figs {view bench corner} {
   global res

@@ -29,6 +29,7 @@ lassign $args block bench view corner seed0 runs
 if {$seed0 eq ""} { set seed0 1; set runs 1 }
 set name "sim $block $bench $view $corner"
 proc bad {msg} { puts "sim: $msg"; exit 2 }
+if {$sizing ne "" && ![file exists $sizing]} { bad "missing sizing file $sizing" }
 if {![file exists $root/blocks/$block/$block.sch]} { bad "unknown block $block (no blocks/$block/$block.sch)" }
 set sch $root/blocks/$block/bench/tb_$bench.sch
 if {![file exists $sch]} {

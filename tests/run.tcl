@@ -26,16 +26,21 @@ proc t {name cmd {show 0}} {
 }
 set M "make BLOCK=comparator RUNS=$runs FIT_RUNS=$fitruns"
 
-# -- a missing kit is reported by name as nokit and fails --------------------------------------
+# -- a wrong or missing kit is reported as nokit by every step, and fails ------------------------------
+# wrong: PDK=nokit (a kit name this machine lacks); missing: PDK_ROOT=.../nokit (no kit folder)
 t nokit {
-  for c in "tclsh flow/sim.tcl comparator cmrange sch tt 1 1 0" "bash flow/netlist.sh comparator sim /tmp/nokit" \
-           "tclsh blocks/mismatch/run.tcl -seed0 1 -runs 2 -out /tmp/nokit" "bash flow/drc.sh comparator" \
-           "bash flow/lvs.sh comparator" "tclsh flow/sim.tcl comparator offset sch tt-ngspice 1 1 1" \
-           "tclsh blocks/mismatch/size_dac.tcl -fit tests/cases/fit_mim_combined.tcl -out /tmp/nokit/dac.tcl" \
-           "tclsh tests/mismatch_indep.tcl -dir /tmp/nokit -out /tmp/nokit/indep"; do
-    out=$(PDK_ROOT=/nonexistent $c 2>&1); rc=$?
-    echo "$out" | grep -q '^nokit' && [ $rc != 0 ] || { echo "not reported as nokit: $c ($rc): $out"; exit 1; }
-    echo "$out" | grep '^nokit'
+  for c in "tclsh flow/sim.tcl comparator cmrange sch tt" "tclsh flow/netlist.tcl comparator sim build/tests/nokit" \
+           "tclsh blocks/mismatch/run.tcl -seed0 1 -runs 2 -out build/tests/nokit" "tclsh flow/layout.tcl comparator" \
+           "tclsh flow/drc.tcl comparator" "tclsh flow/lvs.tcl comparator" "tclsh flow/pex.tcl comparator" \
+           "tclsh flow/sim.tcl comparator offset sch tt-ngspice" "tclsh tests/bench_interactive.tcl" \
+           "tclsh blocks/mismatch/size_dac.tcl -fit tests/cases/fit_mim_combined.tcl -out build/tests/nokit/dac.tcl" \
+           "tclsh tests/mismatch_indep.tcl -dir build/tests/nokit -out build/tests/nokit/indep" \
+           "tclsh tests/corner_labels.tcl"; do
+    for e in PDK=nokit PDK_ROOT=$PWD/build/tests/nokit; do
+      out=$(env $e $c 2>&1); rc=$?
+      echo "$out" | grep -q '^nokit: .*nokit' && [ $rc != 0 ] || { echo "not reported as nokit: $e $c ($rc): $out"; exit 1; }
+      echo "$e: $(echo "$out" | grep '^nokit')"
+    done
   done
 }
 # -- the spec table's own rules ---------------------------------------------------------------------
@@ -54,8 +59,13 @@ t mim_check "tclsh tests/mim_check.tcl" 1
 # the fit's sigmas against another simulation and extraction (charge transient, constant-current Vt)
 t mismatch_indep "tclsh tests/mismatch_indep.tcl -selftest && tclsh tests/mismatch_indep.tcl -dir build/mismatch -out build/tests/indep" 1
 t sizing    "$M sizing && cat build/sizing/comparator.tcl build/sizing/sizing.md" 1
+# bad input stops at once with one line naming it; its twin put right goes through
+t bad_input "tclsh tests/bad_input.tcl" 1
 # the DAC unit-capacitor prediction against a behavioural Monte Carlo, and its gates from each side
 t dac_sizing "tclsh tests/dac_sizing.tcl" 1
+# every testbench as xschem opens it (defaults of flow/tb.tcl), and against the decks it replaced
+t bench_interactive "tclsh tests/bench_interactive.tcl" 1
+t bench_equiv "tclsh tests/bench_equiv.tcl" 1
 t sim       "$M sim" 0
 t layout    "$M layout"
 t drc       "$M drc" 1
@@ -71,8 +81,7 @@ t datasheet "$M datasheet && head -40 blocks/comparator/datasheet.md"
 t fault_minwidth [string map [list @RUNS@ $::mc_min_runs] {
   F=build/faults/minwidth; rm -rf $F; mkdir -p $F
   tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target 3 -minwidth -out $F/sizing/comparator.tcl || exit 1
-  bash flow/netlist.sh comparator sim $F/comparator/netlist $F/sizing/comparator.tcl || exit 1
-  BUILD=$F tclsh flow/sim.tcl comparator offset sch tt 1 @RUNS@ 1 || exit 1
+  BUILD=$F tclsh flow/sim.tcl comparator offset sch tt 1 @RUNS@ -sizing $F/sizing/comparator.tcl || exit 1
   out=$(tclsh flow/check.tcl -results $F/results -block comparator -bench offset -view sch -corner tt); rc=$?
   echo "$out"
   [ $rc != 0 ] && echo "$out" | grep -q '^comp_offset .* FAIL' && echo "fault minwidth: caught by the offset row"

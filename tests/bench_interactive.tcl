@@ -1,0 +1,42 @@
+#!/usr/bin/env tclsh
+# Every testbench as a designer opens it: xschem started in the repository folder with no flow
+# settings, so it reads ./xschemrc and flow/tb.tcl's defaults (corner tt, the schematic view,
+# seeds from 1, 3 runs; sizes from build/sizing). Each blocks/*/bench/tb_*.sch must netlist clean
+# with the tt models (the mismatch section where the bench is Monte Carlo) and those defaults, and
+# the comparator's smoke and offset benches must simulate (ngspice in the netlist folder, with the
+# kit's .spiceinit, as xschem's Simulate button runs it).
+#   tclsh tests/bench_interactive.tcl      (exit 0 = all pass; needs make sizing first)
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source flow/kit.tcl
+kit::need bench_interactive
+set out [file normalize build/tests/interactive]
+file delete -force $out; file mkdir $out
+file copy -force [kit::path spinit combined] $out/.spiceinit
+set fails 0
+proc check {ok what} {
+    puts [format "%-4s %s" [expr {$ok ? "ok" : "FAIL"}] $what]
+    if {!$ok} { incr ::fails }
+}
+set lib [kit::path lib combined]
+foreach sch [lsort [glob blocks/*/bench/tb_*.sch]] {
+    set name [file rootname [file tail $sch]]
+    # no --rcfile and no --tcl: what `xschem blocks/.../tb_x.sch` in this folder sees
+    catch {exec xschem -n -s -q -x -o $out $sch </dev/null >& $out/$name.log}
+    set h [open $out/$name.log]; set log [read $h]; close $h
+    set net $out/$name.spice
+    if {![file exists $net] || [regexp {IS MISSING|ERROR|failed} $log]} {
+        check 0 "$sch: does not netlist (see $out/$name.log)"; continue
+    }
+    set h [open $net]; set t [read $h]; close $h
+    check [regexp -line "^\\.lib [string map {. \\.} $lib] tt(_mm)?$" $t] "$sch: tt models ([lindex [regexp -inline -line {^\.lib .*$} $t] 0])"
+    check [expr {[regexp -line {^set seed0 = 1$} $t] && [regexp -line {^set runs = 3$} $t]}] "$sch: default seeds (seed0 1, 3 runs)"
+}
+foreach {b want} {smoke {^FIG smoke 1$} offset {^FIG offset}} {
+    catch {exec sh -c "cd '$out' && ngspice -b tb_$b.spice" >& $out/$b.ngspice.log}
+    set h [open $out/$b.ngspice.log]; set log [read $h]; close $h
+    set n [llength [regexp -all -inline -line $want $log]]
+    check [expr {$n == ($b eq "offset" ? 3 : 1)}] "tb_$b simulates with the defaults: $n × [string trim $want ^$]"
+}
+puts "bench_interactive: $fails failed"
+exit [expr {$fails > 0}]

@@ -3,8 +3,8 @@
 A 10-bit 1 MS/s differential SAR ADC on the open SKY130 kit (sky130A), built to sit beside a
 noisy microcontroller: cap_mim_m3_1 capacitor DAC, nfet_01v8/pfet_01v8 at 1.8 V, a dynamic
 comparator, SAR logic in Verilog (Yosys to sky130_fd_sc_hd, XSPICE d_cosim + Verilator).
-Schematics in xschem, benches as ngspice control scripts, layout in Magic, all driven by Tcl;
-numpy only for FFTs and fits.
+Schematics and testbenches drawn in xschem (the ngspice control script in the testbench), layout
+in Magic, every flow step a Tcl script; numpy only for FFTs and fits.
 
 ## Set-up: two commands
 
@@ -21,7 +21,7 @@ post-layout simulation, prints the spec table with the UNMET list and writes
 just-inside cases and the independent comparisons, and then plants faults that the spec, DRC and
 LVS checks must catch.
 
-Both commands first run `flow/deps.sh`, which checks the tools, installs numpy from PyPI and
+Both commands first run `flow/deps.tcl`, which checks the tools, installs numpy from PyPI and
 gnuplot (`gnuplot-nox`, Debian's package: the mismatch plots) if they are missing. The project
 relies on what the `chip` machine carries: the sky130A kit in `$PDK_ROOT` (default /opt/pdk),
 ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30, tclsh 8.6 (with tcllib), Python 3 with
@@ -30,25 +30,37 @@ numpy. No package named in the brief is missing here.
 ## Flow, per block
 
     make sim|layout|drc|lvs|pex|postsim|check BLOCK=comparator
-    make sim BLOCK=comparator BENCH=offset SEED0=1 RUNS=40
+    make sim BLOCK=comparator BENCH=offset CORNER=tt SEED0=1 RUNS=40
     make fits FIT_RUNS=100 FIT_SEED0=1000      # mismatch Monte Carlo and fits, both model decks
     make sizing                                # build/sizing/{comparator,dac}.tcl and sizing.md
+    make layout SIZING=other.tcl               # netlist and lay out with another sizing file
     make datasheet BLOCK=comparator
     make release                               # refuses while the UNMET list holds a row
 
 Each target builds what it needs, prints its figures and exits non-zero on a miss. Every Monte
 Carlo bench takes its first seed and run count from `SEED0`/`RUNS` (defaults 1 and 100; CI uses 40,
-the brief's count for the offset row). A missing kit makes every kit step print `nokit: <name>` and
-fail.
+the brief's count for the offset row). Bad input stops at once with one line naming it: an unknown
+block, bench, view or corner, a sizing file that does not exist, a malformed spec row. A missing
+or wrong kit (`PDK_ROOT`, `PDK`) makes every step print `nokit: <step> (...)` and fail; the one
+kit check is `flow/kit.tcl`.
 
-| where | what |
-|---|---|
-| `spec/avesar.spec` | the one spec table: every row of the brief plus the comparator's derived rows |
-| `flow/` | shared scripts: netlist (xschem), sim (ngspice), layout, DRC, guard-ring check, LVS, PEX, spec check, datasheet |
-| `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`pairs.tcl`, `run.tcl`), `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
-| `blocks/comparator/` | StrongARM schematic and symbol, layout script, benches, `benches.mk`, generated `datasheet.md` |
-| `tests/` | `run.tcl` (the suite), `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
-| `build/` | run folders, never committed |
+### Benches are xschem testbenches
+
+Every bench is a testbench schematic, `blocks/BLOCK/bench/tb_BENCH.sch`: the block's symbol, the
+sources and loads as symbols, the models, parameters and ngspice control script as code blocks.
+Corner, temperature, supply, seeds, run counts and spec limits reach it through `tcleval()`
+attributes (`flow/tb.tcl`), and so does the view: for post-layout the block's instance takes the
+extracted netlist in place of its schematic. To look at one and run it, from this folder (after
+`make sizing`):
+
+    xschem blocks/comparator/bench/tb_offset.sch      # Netlist, then Simulate
+
+`./xschemrc` (the kit's set-up plus this project's blocks and `flow/tb.tcl`) gives it the defaults:
+corner tt, the schematic, seeds from 1, 3 runs. The flow (`flow/sim.tcl`, called by `make sim` and
+`make postsim`) netlists the same file headless with the corner's settings and runs ngspice in a
+run folder of its own; `tests/bench_equiv.tcl` holds the figures against those of the SPICE decks
+the testbenches replaced (equal, digit for digit), `tests/bench_interactive.tcl` opens every
+testbench as xschem would.
 
 ## The mismatch study
 
