@@ -24,7 +24,9 @@ proc t {name cmd {show 0}} {
   flush stdout
   return [expr {!$rc}]
 }
-set M "make BLOCK=comparator RUNS=$runs FIT_RUNS=$fitruns"
+# every core: the runs are seeded one by one, so how they are split over processes changes no figure
+set jobs [exec nproc]
+set M "make BLOCK=comparator RUNS=$runs FIT_RUNS=$fitruns FIT_JOBS=$jobs JOBS=$jobs"
 
 # -- a wrong or missing kit is reported as nokit by every step, and fails ------------------------------
 # wrong: PDK=nokit (a kit name this machine lacks); missing: PDK_ROOT=.../nokit (no kit folder)
@@ -57,7 +59,7 @@ t croon_check "tclsh tests/croon_check.tcl" 1
 # the MIM perimeter decision from each side of its limit
 t mim_check "tclsh tests/mim_check.tcl" 1
 # the fit's sigmas against another simulation and extraction (charge transient, constant-current Vt)
-t mismatch_indep "tclsh tests/mismatch_indep.tcl -selftest && tclsh tests/mismatch_indep.tcl -dir build/mismatch -out build/tests/indep" 1
+t mismatch_indep "tclsh tests/mismatch_indep.tcl -selftest && tclsh tests/mismatch_indep.tcl -dir build/mismatch -out build/tests/indep -jobs $jobs" 1
 t sizing    "$M sizing && cat build/sizing/comparator.tcl build/sizing/sizing.md" 1
 # bad input stops at once with one line naming it; its twin put right goes through
 t bad_input "tclsh tests/bad_input.tcl" 1
