@@ -11,14 +11,22 @@ namespace eval netlist {
 }
 source $netlist::here/kit.tcl
 
-proc netlist::run_xschem {sch outdir pre log} {
+# PRE runs before ./xschemrc (--preinit: the sizing and the bench settings, so that flow/tb.tcl's
+# interactive defaults never fill in for them), MODE after it (--tcl: xschem's netlist mode)
+proc netlist::run_xschem {sch outdir pre log {mode ""}} {
     variable root
     file mkdir $outdir
-    set rc [catch {exec xschem -n -s -q -x --rcfile $root/xschemrc --tcl $pre -o $outdir $sch \
+    set rc [catch {exec xschem -n -s -q -x --rcfile $root/xschemrc --preinit $pre --tcl $mode -o $outdir $sch \
         </dev/null >& $log} err]
     set fh [open $log]; set text [read $fh]; close $fh
     set net $outdir/[file rootname [file tail $sch]].spice
     set bad [regexp -inline -line {.*(IS MISSING|ERROR|[Ee]rror|can't read|evaluation of script.*failed).*} $text]
+    # a value xschem could not resolve (a size the sizing file lacks) is written as ?
+    if {![llength $bad] && [file exists $net]} {
+        set fh [open $net]; set nt [read $fh]; close $fh
+        set bad [regexp -inline -line {^.*=\?([ \t].*)?$} $nt]
+        if {[llength $bad]} { set bad [list "unresolved value in: [string range [lindex $bad 0] 0 80]"] }
+    }
     if {[llength $bad] || ![file exists $net] || [file size $net] == 0} {
         set why [expr {[llength $bad] ? [string trim [lindex $bad 0]] : "no netlist written"}]
         return -code error -errorcode {AVESAR NETLIST} "netlist: FAIL [file tail $sch]: $why (see $log)"
@@ -46,9 +54,8 @@ proc netlist::block {block mode outdir {sizing ""}} {
     set sch $root/blocks/$block/$block.sch
     if {![file exists $sch]} { return -code error -errorcode {AVESAR USAGE} "netlist: unknown block $block (no $sch)" }
     if {$mode ni {sim lvs}} { return -code error -errorcode {AVESAR USAGE} "netlist: unknown mode $mode (sim or lvs)" }
-    set pre [expr {$mode eq "lvs" ? "set lvs_netlist 1;" : "set top_is_subckt 1;"}]
-    append pre [sizing_pre $block $sizing]
-    set net [run_xschem $sch $outdir $pre $outdir/xschem_$mode.log]
+    set m [expr {$mode eq "lvs" ? "set lvs_netlist 1" : "set top_is_subckt 1"}]
+    set net [run_xschem $sch $outdir [sizing_pre $block $sizing] $outdir/xschem_$mode.log $m]
     file rename -force $net $outdir/${block}_$mode.spice
     return $outdir/${block}_$mode.spice
 }
