@@ -1,0 +1,71 @@
+#!/usr/bin/env tclsh
+# DRC of a block: Magic's drc(full) and the kit's KLayout deck (feol, beol, offgrid), and, for a
+# block with a blocks/BLOCK/guardring marker, the guard-ring rule check (flow/guardring.tcl).
+# Density and fill rules are not run: a block is not a finished tile.
+# usage: tclsh flow/drc.tcl BLOCK ?LAYDIR?   (LAYDIR default build/BLOCK/layout; must hold BLOCK.mag/.gds)
+# Run folder build/BLOCK/drc, or LAYDIR/../drc for another layout (a planted fault's copy):
+# magic_drc.log, klayout.log, klayout.xml (the KLayout report).
+# Prints "DRC magic BLOCK: N (s)" and "DRC klayout BLOCK: N (s)", each followed by its five most
+# frequent rules when N is not 0, then the guard-ring verdict.
+# Exit 0 when both counts are 0 and the ring check (if any) passes, 1 otherwise, 2 bad input, 3 no kit.
+set here [file dirname [file normalize [info script]]]
+source $here/guardring.tcl
+set root $step::root
+
+lassign [step::args drc "tclsh flow/drc.tcl BLOCK ?LAYDIR?" $argv 1 2] pos
+lassign $pos block laydir
+step::block drc $block
+kit::need "drc $block"
+set lay [file normalize [expr {$laydir eq "" ? "$root/build/$block/layout" : $laydir}]]
+if {![file isdirectory $lay]} { step::bad "drc: no layout folder [expr {$laydir eq "" ? "build/$block/layout" : $laydir}]" }
+if {![file isfile $lay/$block.mag] || ![file isfile $lay/$block.gds]} { step::bad "drc: $lay lacks $block.mag/$block.gds" }
+set out [expr {$laydir eq "" ? "$root/build/$block/drc" : [file normalize $lay/../drc]}]
+file mkdir $out
+set rc 0
+
+# -- Magic: prints "RULE count why" per rule and "MAGICDRC total"
+set t0 [clock seconds]
+step::magic $here/drc_magic.tcl $out/magic_drc.log [dict create AVESAR_LAYDIR $lay AVESAR_CELL $block]
+set log [step::read $out/magic_drc.log]
+if {![regexp -line {^MAGICDRC (.*)$} $log -> nm]} { step::tail $out/magic_drc.log 5; set nm ERROR }
+puts "DRC magic $block: $nm ([step::secs $t0] s)"
+if {$nm ne "0"} {
+    set rc 1
+    # the five rules with most errors (ties in reverse line order, as sort -rn did)
+    set rules [lsort -decreasing [step::grep {^RULE} $log]]
+    set rules [lsort -integer -decreasing -index 1 $rules]
+    foreach r [lrange $rules 0 4] { puts "  [string range $r 4 end]" }
+}
+
+# -- KLayout: the kit's deck, on two threads (the project's core budget)
+set t0 [clock seconds]
+set xml $out/klayout.xml
+# a report left by an earlier run must not be read as this run's
+file delete -force $xml
+catch {exec klayout -b -r [kit::path klayout_drc] -rd input=$lay/$block.gds -rd top_cell=$block \
+    -rd report=$xml -rd feol=true -rd beol=true -rd offgrid=true -rd thr=2 </dev/null >& $out/klayout.log}
+if {[file isfile $xml]} {
+    set report [step::read $xml]
+    set nk [llength [step::grep {<item>} $report]]
+} else {
+    set nk ERROR
+    step::tail $out/klayout.log 5
+}
+puts "DRC klayout $block: $nk ([step::secs $t0] s)"
+if {$nk ne "0"} {
+    set rc 1
+    # rule name of each item, most frequent first (as sort | uniq -c | sort -rn printed it)
+    if {[info exists report]} {
+        set count [dict create]
+        foreach {- name} [regexp -all -inline {<category>([^<]*)</category>} $report] {
+            dict incr count [string trimleft $name " "]
+        }
+        set rows [lmap name [lsort -decreasing [dict keys $count]] {list [dict get $count $name] $name}]
+        foreach row [lrange [lsort -integer -decreasing -index 0 $rows] 0 4] { puts [format "%7d %s" {*}$row] }
+    }
+}
+
+if {[file exists $root/blocks/$block/guardring]} {
+    if {[guardring::check $block $lay] != 0} { set rc 1 }
+}
+exit $rc

@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# LVS of a block: Magic's extraction of the layout against the xschem schematic, compared by netgen
+# with the kit's set-up.
+# usage: tclsh flow/lvs.tcl BLOCK ?LAYDIR? ?-sizing FILE?
+#   LAYDIR: the layout folder (default build/BLOCK/layout; must hold BLOCK.mag).
+#   -sizing: the sizing file the schematic is netlisted with (default build/sizing/BLOCK.tcl); a
+#   copied layout is checked against the sizes it was drawn with (its LAYDIR/sizing.tcl).
+# Run folder build/BLOCK/lvs, or LAYDIR/../lvs for another layout; emptied first. It gets
+# BLOCK_lay.spice (extraction), BLOCK_lvs.spice (schematic), netgen.out (netgen's report) and logs.
+# netgen exits 0 whatever it finds, so the verdict is read from its report: PASS only on
+# "Circuits match uniquely." with no property errors, no pin mismatch, the ports in the
+# schematic's order and no black box. Prints one line, "LVS BLOCK: PASS (...)" or "LVS BLOCK: FAIL (why)".
+# Exit 0 pass, 1 check failed, 2 bad input, 3 no kit.
+set here [file dirname [file normalize [info script]]]
+source $here/step.tcl
+source $here/netlist.tcl
+set root $step::root
+
+lassign [step::args lvs "tclsh flow/lvs.tcl BLOCK ?LAYDIR? ?-sizing FILE?" $argv 1 2 1] pos sizing
+lassign $pos block laydir
+step::block lvs $block
+kit::need "lvs $block"
+set lay [file normalize [expr {$laydir eq "" ? "$root/build/$block/layout" : $laydir}]]
+if {![file isdirectory $lay]} { step::bad "LVS $block: FAIL (no layout folder $lay)" }
+set out [expr {$laydir eq "" ? "$root/build/$block/lvs" : [file normalize $lay/../lvs]}]
+file delete -force $out
+file mkdir $out
+proc fail {why} { puts "LVS $::block: FAIL ($why)"; exit 1 }
+if {![file isfile $lay/$block.mag]} { fail "no $block.mag in $lay" }
+
+set t0 [clock seconds]
+step::magic $here/lvs_extract.tcl $out/extract.log [dict create AVESAR_LAYDIR $lay AVESAR_CELL $block AVESAR_OUT $out]
+set lays $out/${block}_lay.spice
+if {![file isfile $lays] || [file size $lays] == 0} { step::tail $out/extract.log 5; fail extraction }
+if {[catch {netlist::block $block lvs $out $sizing} schs]} { puts $schs; fail "schematic netlist" }
+catch {exec netgen -batch lvs "$lays $block" "$schs $block" [kit::path netgen_setup] $out/netgen.out \
+    </dev/null >& $out/netgen.log}
+set rep [step::read $out/netgen.out]
+if {$rep eq ""} { fail "netgen did not run" }
+
+# the ports of each side's .subckt line (the benches instantiate the block in the schematic's order)
+proc ports {net block} {
+    join [lmap l [step::grep "^\\.subckt $block " [step::read $net] 1] {join [lrange [split $l " "] 2 end] " "}] \n
+}
+set lay_text [step::read $lays]
+set pl [ports $lays $block]
+set ps [ports $schs $block]
+# a subcircuit other than a kit device in the extraction would be compared as a black box: count
+# instances of non-kit cells (last word, when not a parameter) and .subckt lines of other cells
+set bb 0
+foreach l [step::grep {^x} $lay_text 1] {
+    set cell [lindex [regexp -all -inline {\S+} $l] end]
+    if {[string first = $cell] < 0 && ![string match sky130_fd_pr__* $cell]} { incr bb }
+}
+set bb2 0
+foreach l [split $lay_text \n] {
+    lassign [regexp -all -inline {\S+} $l] w1 w2
+    if {[string tolower $w1] eq ".subckt" && [string tolower $w2] ne $block} { incr bb2 }
+}
+set secs [step::secs $t0]
+
+if {[regexp {Property errors were found|property error|Property errors} $rep]} { fail "property errors, see $out/netgen.out" }
+# kit primitives are reported as placeholders; any other black box is a failure
+foreach l [step::grep {black box} $rep 1] {
+    if {[string first sky130_fd_pr__ $l] < 0} { fail "black box in netgen report" }
+}
+if {$bb != 0 || $bb2 != 0} { fail "non-kit subcell in the extraction (black box)" }
+if {[string first "Circuits match uniquely." $rep] < 0} {
+    set first {{re} {lindex [step::grep $re $::rep] 0}}
+    set why  [apply $first {Netlists do not match|Circuits match with|Cells have no pins|do not match}]
+    set devs [apply $first {^Number of devices:}]
+    set nets [apply $first {^Number of nets:}]
+    if {$why eq ""} { set why "no unique match" }
+    fail [regsub -all { +} "mismatch: $why; $devs; $nets" " "]
+}
+if {[regexp {failed pin matching|altered to match|[Pp]in mismatch} $rep]} { fail "pin mismatch" }
+if {$pl ne $ps} { fail "port order: layout ($pl) vs schematic ($ps)" }
+puts "LVS $block: PASS (unique match, pins $pl, $secs s)"

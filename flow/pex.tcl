@@ -1,0 +1,82 @@
+#!/usr/bin/env tclsh
+# Parasitic extraction of a block, then a smoke test of each extracted netlist in ngspice.
+# usage: tclsh flow/pex.tcl BLOCK ?-sizing FILE?
+#   layout from build/BLOCK/layout; -sizing: the sizing file the schematic is netlisted with (default
+#   build/sizing/BLOCK.tcl), whose port order each extraction must carry.
+# Run folder build/BLOCK/pex, emptied first: BLOCK_c.spice (devices and parasitic C) and
+# BLOCK_rc.spice (the same with resistor networks), each a .subckt BLOCK with the schematic's
+# ports; c/ and rc/ hold Magic's extraction files, extract_c.log and extract_rc.log its logs.
+# Smoke test: where the block has a bench named smoke (blocks/BLOCK/bench/tb_smoke.sch), flow/sim.tcl
+# runs it at tt on each extraction (view pexc for C, pex for RC); its figures
+# (build/results/BLOCK/VIEW/smoke_tt.fig) must hold "smoke 1", the block deciding correctly.
+# Prints "PEX BLOCK MODE: N devices, N C, N R; smoke ... (s)" per extraction, then "PEX BLOCK: PASS".
+# Exit 0 pass, 1 extraction or smoke test failed, 2 bad input, 3 no kit.
+set here [file dirname [file normalize [info script]]]
+source $here/step.tcl
+source $here/netlist.tcl
+set root $step::root
+
+lassign [step::args pex "tclsh flow/pex.tcl BLOCK ?-sizing FILE?" $argv 1 1 1] pos sizing
+set block [lindex $pos 0]
+step::block pex $block
+kit::need "pex $block"
+set lay $root/build/$block/layout
+if {![file isdirectory $lay]} { step::bad "PEX $block: FAIL (no layout folder $lay)" }
+set out $root/build/$block/pex
+file delete -force $out
+file mkdir $out
+proc fail {why} { puts "PEX $::block: FAIL ($why)"; exit 1 }
+if {![file isfile $lay/$block.mag]} { fail "no $block.mag in $lay" }
+
+# the schematic's .subckt line: each extraction must come out with the same ports in the same order
+proc header {net} { join [step::grep "^\\.subckt $::block " [step::read $net] 1] \n }
+if {[catch {netlist::block $block lvs $out $sizing} schs]} { puts $schs; fail "schematic netlist" }
+set sch [header $schs]
+if {$sch eq ""} { fail "schematic netlist" }
+
+# ngspice (the smoke test) on one core
+set env(OMP_NUM_THREADS) 1
+set rc 0
+foreach mode {c rc} {
+    set t0 [clock seconds]
+    file mkdir $out/$mode
+    step::magic $here/pex_extract.tcl $out/extract_$mode.log \
+        [dict create AVESAR_LAYDIR $lay AVESAR_CELL $block AVESAR_OUT $out/$mode AVESAR_MODE $mode]
+    set net $out/${block}_$mode.spice
+    if {[catch {file rename $out/$mode/${block}_$mode.spice $net}]} { fail "$mode extraction, see $out/extract_$mode.log" }
+    set hdr [header $net]
+    if {$hdr ne $sch} { fail "$mode ports: '$hdr' vs schematic '$sch'" }
+    set text [step::read $net]
+    # W/L must be plain um (the kit models are scaled by 1u); metres would show as e-06
+    foreach l [step::grep {^x.*sky130_fd_pr__} $text 1] {
+        if {[regexp -nocase { [wl]=[0-9.]*e-0[5-9]} $l]} { fail "$mode W/L not in um" }
+    }
+    set nc [llength [step::grep {^c} $text 1]]
+    set nr [llength [step::grep {^r} $text 1]]
+    set nd [llength [step::grep {^x} $text 1]]
+    set smoke ""
+    if {[file isfile $root/blocks/$block/bench/tb_smoke.sch]} {
+        set view [dict get {c pexc rc pex} $mode]
+        # sim.tcl reads the extraction from $BUILD/BLOCK/pex: this run's, under the project's build/
+        set env(BUILD) $root/build
+        set figfile $root/build/results/$block/$view/smoke_tt.fig
+        # figures left by an earlier run must not be read as this run's
+        file delete -force $figfile
+        set opts [expr {$sizing eq "" ? {} : [list -sizing $sizing]}]
+        catch {exec tclsh $root/flow/sim.tcl $block smoke $view tt {*}$opts </dev/null >/dev/null 2>@stderr}
+        set fig [step::read $figfile]
+        set smoke "; smoke "
+        foreach l [step::grep {^split} $fig] {
+            lassign $l k v
+            if {![string is double -strict $v]} { set v 0 }
+            append smoke [format "%s=%.3f V " $k $v]
+        }
+        if {[lsearch -exact [split $fig \n] "smoke 1"] < 0} {
+            puts "PEX $block: FAIL ($mode netlist does not decide correctly, see build/$block/sim/$view/smoke_tt)"
+            set rc 1
+        }
+    }
+    puts "PEX $block $mode: $nd devices, $nc C, $nr R${smoke}([step::secs $t0] s)"
+}
+if {$rc == 0} { puts "PEX $block: PASS" }
+exit $rc

@@ -1,0 +1,92 @@
+# What the layout-side steps share (flow/layout.tcl, drc.tcl, guardring.tcl, lvs.tcl, pex.tcl and
+# tests/faults/run_layout_fault.tcl): reading their arguments, the bad-input checks, running a Magic
+# script with the kit's rc file, and reading tool logs. Sourced, never run. It sources flow/kit.tcl,
+# the one kit check; each step calls kit::need itself, naming the step and block.
+namespace eval step {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+}
+source $step::here/kit.tcl
+
+# bad input: one line naming what is wrong, exit 2
+proc step::bad {msg} { puts $msg; exit 2 }
+
+# Split ARGV into positional arguments and the value of -sizing; wrong counts or an unknown option
+# print USAGE and exit 2. Returns {positional sizing}; sizing is "" when not given, else the
+# normalised path of a file that exists (a missing one is bad input, reported as WHO: ...).
+proc step::args {who usage argv min max {sizing_ok 0}} {
+    set pos {}; set sizing ""
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        if {$a eq "-sizing" && $sizing_ok && $i + 1 < [llength $argv]} {
+            set sizing [file normalize [lindex $argv [incr i]]]
+        } elseif {[string match -* $a]} {
+            bad "usage: $usage"
+        } else {
+            lappend pos $a
+        }
+    }
+    if {[llength $pos] < $min || [llength $pos] > $max} { bad "usage: $usage" }
+    if {$sizing ne "" && ![file isfile $sizing]} { bad "$who: missing sizing file $sizing" }
+    return [list $pos $sizing]
+}
+
+# a block is a folder blocks/BLOCK; anything else is a typo, caught before any tool starts
+proc step::block {who block} {
+    variable root
+    if {$block eq "" || ![file isdirectory $root/blocks/$block]} {
+        set have [lmap d [lsort [glob -nocomplain -types d -directory $root/blocks *]] {file tail $d}]
+        bad "$who: unknown block $block (no blocks/$block; blocks: $have)"
+    }
+}
+
+# Run a Magic script in batch with the kit's rc file, its output to LOG. The Magic scripts of the
+# flow take their inputs from environment variables (Magic has no argv of its own for a script):
+# ENVS is a dict of them, set for this run only. Magic's exit status says nothing useful (a Tcl
+# error inside the script still exits 0), so callers judge the run by its log and its files.
+proc step::magic {script log envs} {
+    set old {}
+    dict for {k v} $envs {
+        if {[info exists ::env($k)]} { dict set old $k $::env($k) }
+        set ::env($k) $v
+    }
+    catch {exec magic -dnull -noconsole -rcfile [kit::path magicrc] $script </dev/null >& $log}
+    dict for {k v} $envs {
+        if {[dict exists $old $k]} { set ::env($k) [dict get $old $k] } else { unset ::env($k) }
+    }
+}
+
+# text of a file, "" when it does not exist
+proc step::read {file} {
+    if {![file isfile $file]} { return "" }
+    set fh [open $file]; set t [::read $fh]; close $fh
+    return $t
+}
+
+# lines of TEXT matching the regular expression RE (like grep; -nocase for grep -i)
+proc step::grep {re text {nocase 0}} {
+    set out {}
+    foreach l [split $text \n] {
+        if {$nocase ? [regexp -nocase -- $re $l] : [regexp -- $re $l]} { lappend out $l }
+    }
+    return $out
+}
+
+# print the last N lines of a log (what a failed tool said last)
+proc step::tail {file n} {
+    set ls [split [string trimright [read $file] \n] \n]
+    if {[llength $ls]} { puts [join [lrange $ls end-[expr {$n-1}] end] \n] }
+}
+
+proc step::secs {t0} { expr {[clock seconds] - $t0} }
+
+# Run a command (a list), its stdin empty and its stderr on ours; returns {status stdout}. status is
+# the command's exit code (a command that could not start counts as 2, bad input).
+proc step::run {cmd} {
+    if {![catch {exec {*}$cmd </dev/null 2>@stderr} out opts]} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] ne "CHILDSTATUS"} { return [list 2 $out] }
+    # exec appends this to the output of a command that exits non-zero
+    regsub {\n?child process exited abnormally$} $out "" out
+    return [list [lindex $ec 2] $out]
+}
