@@ -21,7 +21,7 @@ post-layout simulation, prints the spec table with the UNMET list and writes
 just-inside cases and the independent comparisons, and then plants faults that the spec, DRC and
 LVS checks must catch.
 
-Both commands first run `flow/deps.sh`, which checks the tools, installs numpy from PyPI and
+Both commands first run `flow/deps.tcl`, which checks the tools, installs numpy from PyPI and
 gnuplot (`gnuplot-nox`, Debian's package: the mismatch plots) if they are missing. The project
 relies on what the `chip` machine carries: the sky130A kit in `$PDK_ROOT` (default /opt/pdk),
 ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30, tclsh 8.6 (with tcllib), Python 3 with
