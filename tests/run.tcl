@@ -78,7 +78,7 @@ t fault_minwidth [string map [list @RUNS@ $::mc_min_runs] {
   [ $rc != 0 ] && echo "$out" | grep -q '^comp_offset .* FAIL' && echo "fault minwidth: caught by the offset row"
 }]
 foreach f {noring short open missize spacing} {
-  t fault_$f "bash tests/faults/run_layout_fault.sh $f" 1
+  t fault_$f "tclsh tests/faults/run_layout_fault.tcl $f" 1
 }
 puts "total [expr {[clock seconds]-$t00}] s"
 puts "$passed passed, $failed failed"
