@@ -1,6 +1,7 @@
 #!/bin/bash
 # The corner names in flow/corners.tcl follow the kit's sections; check what they mean.
-. flow/kit.sh; kit_check corner_labels
+# the kit through the one kit check (flow/kit.tcl): its folder, or its nokit line and exit 3
+KIT=$(echo 'source flow/kit.tcl; kit::need corner_labels; puts $kit::dir' | tclsh) || { echo "$KIT"; exit 3; }
 d=build/tests/corners; mkdir -p $d; cp $KIT/libs.tech/combined/spinit $d/.spiceinit
 for c in tt sf fs; do
   sed "s#@LIB@#$KIT/libs.tech/combined/sky130.lib.spice#; s#@SECTION@#$c#" tests/cases/corner_check.spice > $d/$c.spice
