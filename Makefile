@@ -102,9 +102,9 @@ layout: $(B)/layout/$(BLOCK).gds
 drc: layout
 	tclsh flow/drc.tcl $(BLOCK)
 lvs: layout
-	tclsh flow/lvs.tcl $(BLOCK)
+	tclsh flow/lvs.tcl $(BLOCK) $(SIZEOPT)
 $(B)/pex/$(BLOCK)_rc.spice: $(B)/layout/$(BLOCK).gds
-	tclsh flow/pex.tcl $(BLOCK)
+	tclsh flow/pex.tcl $(BLOCK) $(SIZEOPT)
 pex: $(B)/pex/$(BLOCK)_rc.spice
 check:
 	tclsh flow/check.tcl -block $(BLOCK)

@@ -19,7 +19,7 @@ cd $out
 path search [concat $env(AVESAR_LAYDIR) [path search]]
 load $cell
 # the cell's home becomes the run folder (nothing is saved): ext2sim, extresist and ext2spice
-# then read this run's CELL.ext, not a stale one next to the layout (lvs.sh leaves one there)
+# then read this run's CELL.ext, not a stale one next to the layout (lvs.tcl leaves one there)
 cellname filepath $cell $out
 select top cell
 extract path $out

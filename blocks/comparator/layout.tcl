@@ -1,5 +1,5 @@
 # StrongARM comparator layout, drawn flat from ::comp (build/sizing/comparator.tcl).
-# Run by flow/layout.sh inside build/comparator/layout (env AVESAR_SIZING, AVESAR_OUT).
+# Run by flow/layout.tcl inside build/comparator/layout (env AVESAR_SIZING, AVESAR_OUT).
 # Layers: met1 = device straps, met2 = horizontal net tracks, met3 = vertical trunks/pins.
 # Devices are drawn here (not with the kit generator) so every terminal position is known.
 #
