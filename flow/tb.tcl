@@ -2,13 +2,13 @@
 # A testbench reads them through tcleval() attributes: the models and temperature of the corner,
 # the supply, the Monte Carlo seeds and run count, limits from the spec table, and which view of
 # the block it simulates. flow/netlist.tcl sets ::tb(...) before xschem starts; an interactive
-# session gets the defaults below (tt, the schematic, seeds from 1, 3 runs) and the sizes of
-# build/sizing/*.tcl (make sizing).
+# session gets the defaults below (tt, the schematic, seeds from 1, 3 runs, stride 1) and the sizes
+# of build/sizing/*.tcl (make sizing).
 namespace eval tb { variable here [file dirname [file normalize [info script]]] }
 source $tb::here/kit.tcl
 source $tb::here/corners.tcl
 source $tb::here/spec.tcl
-foreach {k v} {corner tt view sch seed0 1 runs 3} {
+foreach {k v} {corner tt view sch seed0 1 runs 3 stride 1} {
   if {![info exists ::tb($k)]} { set ::tb($k) $v }
 }
 if {![info exists ::tb(sized)]} {
@@ -41,6 +41,27 @@ proc tb::controls {args} {
   return "$t.endc"
 }
 
+# the run's Monte Carlo seeds: seed0, seed0+stride, ... (runs of them). A study that splits its
+# seeds over jobs gives job j seed0+j and stride = the number of jobs.
+proc tb::seeds {} {
+  set s {}
+  for {set k 0} {$k < $::tb(runs)} {incr k} { lappend s [expr {$::tb(seed0) + $k * $::tb(stride)}] }
+  return $s
+}
+
+# more ngspice variables for a control script, as a .control block of `set NAME = VALUE`, from
+# NAME VALUE pairs. Values are quoted so that ngspice keeps their text (a bare 1e+06 comes back
+# as 1000000, which shows in a wrdata header); a value of several words becomes an ngspice list,
+# which foreach and a command line (dc vg $sweep) take word by word.
+proc tb::sets {args} {
+  set t ".control\n"
+  foreach {name value} $args {
+    set q [lmap w $value { string cat \" $w \" }]
+    append t "set $name = [expr {[llength $value] > 1 ? "( [join $q] )" : [join $q]}]\n"
+  }
+  return "$t.endc"
+}
+
 # The block under test: its schematic (view sch) or its extraction (pex: RC, pexc: C only).
 # The instance's schematic= attribute names the subcircuit, spice_sym_def supplies it: for the
 # schematic view xschem descends into the block's schematic as usual; for an extracted view the
@@ -58,3 +79,7 @@ proc tb::dut {block pins} {
   }
   return ".subckt ${block}_pex $pins\n.include $f\nx1 $pins $block\n.ends"
 }
+
+# The matched-pair study's geometry, biases and sweeps (blocks/mismatch/pairs.tcl): the one list
+# its testbench blocks/mismatch/bench/tb_pairs.sch reads, as do its fit and its tests.
+source [file dirname $tb::here]/blocks/mismatch/pairs.tcl

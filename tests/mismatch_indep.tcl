@@ -3,9 +3,10 @@
 # and another method, compared run by run with the study's (OUTDIR/DECK/runs.txt, fit.py).
 #   tclsh tests/mismatch_indep.tcl -dir build/mismatch [-decks "combined ngspice"] [-jobs 2] [-out build/tests/indep]
 #   tclsh tests/mismatch_indep.tcl -selftest        (the comparison against synthetic data, no simulation)
-# For each deck it reads seed0/runs from DIR/DECK/setup.txt and runs the SAME netlist
-# (blocks/mismatch/pairs.tcl) with analysis indep on the same seeds: `setseed s; reset` draws the
-# kit's mismatch in netlist order, so run k sees the very devices of the study's run k.
+# For each deck it reads seed0/runs from DIR/DECK/setup.txt and runs the SAME bench
+# (blocks/mismatch/bench/tb_pairs.sch, run by pairs.tcl) with analysis indep on the same seeds:
+# `setseed s; reset` draws the kit's mismatch in netlist order, so run k sees the very devices of
+# the study's run k.
 #   MOS  method A (study): dVt by max-gm extrapolation of a 5 mV linear sweep.
 #        method B (here):  dVt by constant current: Vg where |Id| = icc(type) * W/L on the 1 mV
 #                          sweep at |Vds| = vlin, interpolated in log|Id|.

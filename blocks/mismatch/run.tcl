@@ -2,8 +2,8 @@
 # Matched-pair Monte Carlo for nfet_01v8 / pfet_01v8 / cap_mim_m3_1 on the kit's two model
 # decks, then the Pelgrom, MIM and Croon fits of both, side by side.
 #   tclsh blocks/mismatch/run.tcl -seed0 N -runs M -out build/mismatch [-jobs 2] [-decks "combined ngspice"]
-# All pairs of all geometries sit in one netlist (blocks/mismatch/pairs.tcl), so one
-# `setseed s; reset` gives one joint draw; run k uses seed seed0+k on both decks.
+# All pairs of all geometries sit in one testbench (bench/tb_pairs.sch, its W/L and biases from
+# pairs.tcl), so one `setseed s; reset` gives one joint draw; run k uses seed seed0+k on both decks.
 # Each deck's runs are split over -jobs ngspice processes; the decks run one after the other.
 # Writes OUT/DECK/job*/ (data), OUT/fit.tcl (combined: the deck the flow simulates),
 # OUT/fit_ngspice.tcl, OUT/report.md and the plots OUT/*.png.

@@ -45,7 +45,7 @@ fail.
 |---|---|
 | `spec/avesar.spec` | the one spec table: every row of the brief plus the comparator's derived rows |
 | `flow/` | shared scripts: netlist (xschem), sim (ngspice), layout, DRC, guard-ring check, LVS, PEX, spec check, datasheet |
-| `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`pairs.tcl`, `run.tcl`), `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
+| `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`bench/tb_pairs.sch` drawn from the lists of `pairs.tcl`, `run.tcl`), `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
 | `blocks/comparator/` | StrongARM schematic and symbol, layout script, benches, `benches.mk`, generated `datasheet.md` |
 | `tests/` | `run.tcl` (the suite), `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
 | `build/` | run folders, never committed |
@@ -54,9 +54,9 @@ fail.
 
 The kit carries two SPICE model sets, and their mismatch differs: `libs.tech/combined` (the
 recharacterised models the flow simulates with) and `libs.tech/ngspice` (the original set). The
-same netlist (`blocks/mismatch/pairs.tcl`: 12 MOS geometries of each type, W*L 0.063..30 um^2 at
-four lengths; 7 MIM shapes from 2x2 to 30x30 um and a 2x20 um strip) runs on both with the same
-seeds. `fit.py` fits both decks the same way and writes them side by side with every point's
+same testbench (`blocks/mismatch/bench/tb_pairs.sch`, its sizes from `blocks/mismatch/pairs.tcl`:
+12 MOS geometries of each type, W*L 0.063..30 um^2 at four lengths; 7 MIM shapes from 2x2 to
+30x30 um and a 2x20 um strip) runs on both with the same seeds. `fit.py` fits both decks the same way and writes them side by side with every point's
 statistical error; the linear-regime Croon check (seed 000, eq. 7 and the improved eq. 8, rho
 measured, Rsd from the Y-function) passes where its error is within twice that statistical
 error, and otherwise names the term the model misses. The sizing uses the combined deck and
