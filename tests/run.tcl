@@ -44,7 +44,7 @@ t spec_rules {
     out=$(tclsh flow/check.tcl -spec $f 2>&1) && { echo "accepted $f"; exit 1; }; echo "$f: $out" | tail -1
   done
 }
-t corner_labels "bash tests/corner_labels.sh" 1
+t corner_labels "tclsh tests/corner_labels.tcl" 1
 # -- main flow ------------------------------------------------------------------------------------------
 t fits      "$M fits" 1
 # the Croon check can fail: a measured point with a wrong rho, and its tolerance from each side

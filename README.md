@@ -45,7 +45,7 @@ fail.
 |---|---|
 | `spec/avesar.spec` | the one spec table: every row of the brief plus the comparator's derived rows |
 | `flow/` | shared scripts: netlist (xschem), sim (ngspice), layout, DRC, guard-ring check, LVS, PEX, spec check, datasheet |
-| `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`bench/tb_pairs.sch` drawn from the lists of `pairs.tcl`, `run.tcl`), `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
+| `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`bench/tb_pairs.sch` drawn from the lists of `pairs.tcl`, `run.tcl`), the corner-label bench `bench/tb_corners.sch`, `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
 | `blocks/comparator/` | StrongARM schematic and symbol, layout script, benches, `benches.mk`, generated `datasheet.md` |
 | `tests/` | `run.tcl` (the suite), `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
 | `build/` | run folders, never committed |
