@@ -61,7 +61,8 @@ deps:
 
 # ---- mismatch study and sizing -----------------------------------------------------------------
 # both model decks; fit.tcl is the combined deck's (the flow's), fit_ngspice.tcl the other's
-build/mismatch/fit.tcl: blocks/mismatch/run.tcl blocks/mismatch/pairs.tcl blocks/mismatch/fit.py blocks/mismatch/plots.gp
+build/mismatch/fit.tcl: blocks/mismatch/run.tcl blocks/mismatch/pairs.tcl blocks/mismatch/bench/tb_pairs.sch flow/tb.tcl \
+                        blocks/mismatch/fit.py blocks/mismatch/plots.gp
 	tclsh blocks/mismatch/run.tcl -seed0 $(FIT_SEED0) -runs $(FIT_RUNS) -out build/mismatch -jobs $(FIT_JOBS)
 fits: build/mismatch/fit.tcl
 build/sizing/comparator.tcl: build/mismatch/fit.tcl blocks/mismatch/size.tcl

@@ -21,11 +21,18 @@ proc netlist::run_xschem {sch outdir pre log {mode ""}} {
     set fh [open $log]; set text [read $fh]; close $fh
     set net $outdir/[file rootname [file tail $sch]].spice
     set bad [regexp -inline -line {.*(IS MISSING|ERROR|[Ee]rror|can't read|evaluation of script.*failed).*} $text]
-    # a value xschem could not resolve (a size the sizing file lacks) is written as ?
+    # a value xschem could not resolve (a size the sizing file lacks) is written as ?, and a code
+    # block whose tcleval failed as a line holding only ? (xschem -q logs neither)
     if {![llength $bad] && [file exists $net]} {
         set fh [open $net]; set nt [read $fh]; close $fh
-        set bad [regexp -inline -line {^.*=\?([ \t].*)?$} $nt]
-        if {[llength $bad]} { set bad [list "unresolved value in: [string range [lindex $bad 0] 0 80]"] }
+        set n 0
+        foreach l [split $nt \n] {
+            incr n
+            if {[regexp {^(.*=\?([ \t].*)?|\s*\?\s*)$} $l]} {
+                set bad [list "unresolved value (a failed tcleval or a missing size) at netlist line $n: [string range $l 0 80]"]
+                break
+            }
+        }
     }
     if {[llength $bad] || ![file exists $net] || [file size $net] == 0} {
         set why [expr {[llength $bad] ? [string trim [lindex $bad 0]] : "no netlist written"}]

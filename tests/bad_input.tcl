@@ -13,6 +13,8 @@ file delete -force $B; file mkdir $B
 set h [open $B/malformed.spec w]
 puts $h {{comp_energy   comparator  energy  energy  max  1.0  pJ  binding  "- (derived)"  -}}
 close $h
+# a sizing file that sizes nothing (with no build/sizing to fall back on, as netlist.tcl never does)
+close [open $B/empty.tcl w]
 # each: the command, what its one line must name, the twin that must pass
 set cases [list \
     {make sim BLOCK=comparator BENCH=nope}          nope  {make -n sim BLOCK=comparator BENCH=energy} \
@@ -26,6 +28,9 @@ set cases [list \
     {tclsh flow/sim.tcl comparator smoke sch nope}  nope  {tclsh flow/sim.tcl comparator smoke sch tt} \
     {tclsh flow/sim.tcl comparator smoke sch tt 1 1 -sizing build/tests/bad_input/none.tcl} none.tcl \
                                                           {tclsh flow/sim.tcl comparator smoke sch tt 1 1 -sizing tests/cases/bench_before/sizing.tcl} \
+    {tclsh flow/sim.tcl comparator offset sch tt 999990 20} 999990 {tclsh flow/sim.tcl comparator smoke sch tt} \
+    {tclsh flow/netlist.tcl comparator sim build/tests/bad_input build/tests/bad_input/empty.tcl} "missing size" \
+                                                          {tclsh flow/netlist.tcl comparator sim build/tests/bad_input tests/cases/bench_before/sizing.tcl} \
     {tclsh flow/netlist.tcl nope sim build/tests/bad_input} nope {tclsh flow/netlist.tcl comparator sim build/tests/bad_input} \
     {tclsh flow/netlist.tcl comparator sim build/tests/bad_input build/tests/bad_input/none.tcl} none.tcl \
                                                           {tclsh flow/netlist.tcl comparator sim build/tests/bad_input tests/cases/bench_before/sizing.tcl} \

@@ -44,6 +44,16 @@ block, bench, view or corner, a sizing file that does not exist, a malformed spe
 or wrong kit (`PDK_ROOT`, `PDK`) makes every step print `nokit: <step> (...)` and fail; the one
 kit check is `flow/kit.tcl`.
 
+| where | what |
+|---|---|
+| `spec/avesar.spec` | the one spec table: every row of the brief plus the comparator's derived rows |
+| `flow/` | the flow's steps, each a Tcl script: kit check (`kit.tcl`), netlist (xschem), bench settings (`tb.tcl`), sim (ngspice), layout, DRC, guard-ring check, LVS, PEX (the Magic scripts they run), spec check, datasheet, set-up (`deps.tcl`) |
+| `xschemrc` | xschem's set-up in this folder: the kit's, the project's blocks, the bench settings |
+| `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`bench/tb_pairs.sch` drawn from the lists of `pairs.tcl`, `run.tcl`), the corner-label bench `bench/tb_corners.sch`, `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
+| `blocks/comparator/` | StrongARM schematic and symbol, layout script, testbenches `bench/tb_*.sch`, `benches.mk`, generated `datasheet.md` |
+| `tests/` | `run.tcl` (the suite), `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
+| `build/` | run folders, never committed |
+
 ### Benches are xschem testbenches
 
 Every bench is a testbench schematic, `blocks/BLOCK/bench/tb_BENCH.sch`: the block's symbol, the
@@ -66,9 +76,9 @@ testbench as xschem would.
 
 The kit carries two SPICE model sets, and their mismatch differs: `libs.tech/combined` (the
 recharacterised models the flow simulates with) and `libs.tech/ngspice` (the original set). The
-same netlist (`blocks/mismatch/pairs.tcl`: 12 MOS geometries of each type, W*L 0.063..30 um^2 at
-four lengths; 7 MIM shapes from 2x2 to 30x30 um and a 2x20 um strip) runs on both with the same
-seeds. `fit.py` fits both decks the same way and writes them side by side with every point's
+same testbench (`blocks/mismatch/bench/tb_pairs.sch`, its sizes from `blocks/mismatch/pairs.tcl`:
+12 MOS geometries of each type, W*L 0.063..30 um^2 at four lengths; 7 MIM shapes from 2x2 to
+30x30 um and a 2x20 um strip) runs on both with the same seeds. `fit.py` fits both decks the same way and writes them side by side with every point's
 statistical error; the linear-regime Croon check (seed 000, eq. 7 and the improved eq. 8, rho
 measured, Rsd from the Y-function) passes where its error is within twice that statistical
 error, and otherwise names the term the model misses. The sizing uses the combined deck and
