@@ -30,7 +30,11 @@ foreach sch [lsort [glob blocks/*/bench/tb_*.sch]] {
     }
     set h [open $net]; set t [read $h]; close $h
     check [regexp -line "^\\.lib [string map {. \\.} $lib] tt(_mm)?$" $t] "$sch: tt models ([lindex [regexp -inline -line {^\.lib .*$} $t] 0])"
-    check [expr {[regexp -line {^set seed0 = 1$} $t] && [regexp -line {^set runs = 3$} $t]}] "$sch: default seeds (seed0 1, 3 runs)"
+    # a Monte Carlo bench takes the default seeds, as seed0 and runs or as the list they make
+    if {[regexp -line {^\.lib .* tt_mm$} $t]} {
+        check [expr {([regexp -line {^set seed0 = 1$} $t] && [regexp -line {^set runs = 3$} $t]) ||
+                     [regexp -line {^set seeds = \( "1" "2" "3" \)$} $t]}] "$sch: default seeds (1, 2, 3)"
+    }
 }
 foreach {b want} {smoke {^FIG smoke 1$} offset {^FIG offset}} {
     catch {exec sh -c "cd '$out' && ngspice -b tb_$b.spice" >& $out/$b.ngspice.log}

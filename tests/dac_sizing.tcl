@@ -147,9 +147,9 @@ section c {
 }
 # ---- (d) a missing kit -----------------------------------------------------------------------
 section d {
-    lassign [cli env PDK_ROOT=/nonexistent tclsh blocks/mismatch/size_dac.tcl -fit tests/cases/fit_mim_combined.tcl \
+    lassign [cli env PDK=nokit tclsh blocks/mismatch/size_dac.tcl -fit tests/cases/fit_mim_combined.tcl \
                  -out $B/nokit.tcl] rc out
-    check [expr {$rc == 3 && [regexp {^nokit} $out]}] "PDK_ROOT=/nonexistent: exit $rc, $out"
+    check [expr {$rc == 3 && [regexp {^nokit: .*kit nokit} $out]}] "PDK=nokit: exit $rc, $out"
 }
 
 puts "dac_sizing: [expr {$n - $fails}] of $n checks passed"

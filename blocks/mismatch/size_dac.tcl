@@ -39,18 +39,18 @@ namespace eval dac {
 # the spec table and the corners (limits and temperatures are read there, never retyped)
 uplevel #0 [list source [file join $dac::here .. .. flow spec.tcl]]
 uplevel #0 [list source [file join $dac::here .. .. flow corners.tcl]]
+uplevel #0 [list source [file join $dac::here .. .. flow kit.tcl]]
 # the references span the nominal analog supply: vrefp = avdd, vrefn = avss at tt
 set dac::vref [lindex [dict get $::corners tt] 2]
 
 # Kit values: minimum/maximum MIM size from Magic's device defaults, spacing and enclosure from
 # the KLayout DRC deck. A missing file is reported as nokit (errorcode DAC NOKIT).
 proc dac::kit {} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set mag $pdk/sky130A/libs.tech/magic/sky130A.tcl
-    set drc $pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-    foreach f [list $mag $drc] {
-        if {![file exists $f]} { return -code error -errorcode {DAC NOKIT} "nokit: size_dac (missing $f)" }
-    }
+    # the one kit check (flow/kit.tcl), its message under this script's errorcode
+    set msg [kit::problem size_dac {magic_tcl klayout_drc}]
+    if {$msg ne ""} { return -code error -errorcode {DAC NOKIT} $msg }
+    set mag [kit::path magic_tcl]
+    set drc [kit::path klayout_drc]
     set h [open $mag]; set t [read $h]; close $h
     if {![regexp {proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults \{\} \{\s*return \{([^\}]*)\}} $t -> d]} {
         error "no cap_mim_m3_1 defaults in $mag"
