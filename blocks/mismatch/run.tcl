@@ -44,7 +44,7 @@ if {[catch {exec $py $here/fit.py $out {*}$opt(-decks) >@ stdout 2>@ stderr} err
     puts stderr "mismatch: fit failed: $err"
     exit 1
 }
-# the Pelgrom and Croon plots (gnuplot, installed by flow/deps.sh)
+# the Pelgrom and Croon plots (gnuplot, installed by flow/deps.tcl)
 if {[catch {exec gnuplot -e "dir='$out'" $here/plots.gp 2>@ stderr} err]} {
     puts stderr "mismatch: plots failed: $err"
     exit 1
