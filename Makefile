@@ -60,8 +60,13 @@ deps:
 	@tclsh flow/deps.tcl
 
 # ---- mismatch study and sizing -----------------------------------------------------------------
+# The fit's counts are among its inputs: a make after a make test (40 runs) must refit at 100.
+# The stamp is rewritten only when the counts change, so an unchanged count keeps the fits.
+build/mismatch/counts: FORCE
+	@mkdir -p $(@D); echo "$(FIT_SEED0) $(FIT_RUNS)" | cmp -s - $@ || echo "$(FIT_SEED0) $(FIT_RUNS)" > $@
+FORCE:
 # both model decks; fit.tcl is the combined deck's (the flow's), fit_ngspice.tcl the other's
-build/mismatch/fit.tcl: blocks/mismatch/run.tcl blocks/mismatch/pairs.tcl blocks/mismatch/bench/tb_pairs.sch flow/tb.tcl \
+build/mismatch/fit.tcl: build/mismatch/counts blocks/mismatch/run.tcl blocks/mismatch/pairs.tcl blocks/mismatch/bench/tb_pairs.sch flow/tb.tcl \
                         blocks/mismatch/fit.py blocks/mismatch/plots.gp
 	tclsh blocks/mismatch/run.tcl -seed0 $(FIT_SEED0) -runs $(FIT_RUNS) -out build/mismatch -jobs $(FIT_JOBS)
 fits: build/mismatch/fit.tcl

@@ -13,6 +13,8 @@
 # in its last digit, a figure missing, the seeds shifted by one; each must fail.
 # Then the pex switch: the same testbench netlisted for view pex must instantiate the wrapper
 # around the extracted netlist (flow/tb.tcl tb::dut), and for view sch the block's schematic.
+# Last, the mismatch study's testbench against the netlist it replaced, on the fits CI ran
+# (tests/corner_labels.tcl holds the corner-label bench against its old deck).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
@@ -83,6 +85,22 @@ foreach view {pex pexc} {
     check [regexp -line {^x1 vinp vinn clk outp outn avdd avss comparator_pex$} $t] "$view: the bench's x1 is the extraction's wrapper"
     check [regexp "\\.subckt comparator_pex vinp vinn clk outp outn avdd avss\n\\.include [string map {. \\.} $stub]\nx1 vinp vinn clk outp outn avdd avss comparator\n\\.ends" $t] \
         "$view: the wrapper includes the extracted netlist given by the flow"
+}
+# -- the matched-pair testbench (blocks/mismatch/bench/tb_pairs.sch) --------------------------------
+# The study's per-run pair differences (fit.py's DECK/runs.txt) from the fits CI runs before this
+# test (seeds 1000..1039, both decks), against those of the generated netlist it replaced
+# (tests/cases/bench_before/mismatch/DECK_runs.txt, made at 7520db2): the kit draws its mismatch in
+# netlist order, so any device out of place changes every run.
+foreach deck {combined ngspice} {
+    set setup build/mismatch/$deck/setup.txt
+    if {![file exists $setup]} { check 0 "$deck pairs: no $setup (make fits FIT_RUNS=40 FIT_SEED0=1000 first)"; continue }
+    lassign [lindex [lines $setup] 1] - seed0 n
+    if {$seed0 != 1000 || $n != 40} { check 0 "$deck pairs: the fits ran seeds $seed0.. ($n runs); the fixture holds 1000..1039"; continue }
+    set old [lines $cases/mismatch/${deck}_runs.txt]
+    set new [lines build/mismatch/$deck/runs.txt]
+    set why [compare $old $new [llength $old]]
+    check [expr {$why eq ""}] [format "%-8s pairs: %d runs x %d pairs' differences %s" $deck $n \
+        [expr {([llength $old]-1)/$n}] [expr {$why eq "" ? "equal to the old netlist's" : $why}]]
 }
 puts "bench_equiv: $fails failed"
 exit [expr {$fails > 0}]

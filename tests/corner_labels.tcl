@@ -10,6 +10,8 @@ source $root/flow/netlist.tcl
 source $root/flow/corners.tcl
 kit::need corner_labels
 set out $root/build/tests/corners
+# the three corners side by side (one ngspice each), then their currents
+set cmds {}
 foreach c {tt sf fs} {
     set run $out/$c
     file delete -force $run
@@ -18,13 +20,25 @@ foreach c {tt sf fs} {
     }
     set deck [lindex [dict get $::corners $c] 3]
     file copy -force [kit::path spinit [expr {$deck eq "" ? "combined" : $deck}]] $run/.spiceinit
-    catch {exec sh -c "cd '$run' && ngspice -b [file tail $net]" >& $run/ngspice.log}
+    lappend cmds "(cd '$run' && ngspice -b [file tail $net] > ngspice.log 2>&1)"
+}
+catch {exec sh -c "[join $cmds { & }] & wait"}
+# the currents the hand-written deck this bench replaced gave (tests/cases/bench_before/corners.txt,
+# made at 7520db2): the same devices and bias, so the same digits
+set h [open $root/tests/cases/bench_before/corners.txt]; set before [read $h]; close $h
+set same 1
+foreach c {tt sf fs} {
+    set run $out/$c
     set h [open $run/ngspice.log]; set log [read $h]; close $h
     if {![regexp -line {^FIG idn (\S+)} $log -> n($c)] || ![regexp -line {^FIG idp (\S+)} $log -> p($c)]} {
         puts "corner_labels: no currents from corner $c (see $run/ngspice.log)"; exit 1
     }
-    puts "$c: idn $n($c) A, idp $p($c) A"
+    regexp -line "^$c (\\S+) (\\S+)$" $before -> bn bp
+    set eq [expr {$n($c) eq $bn && $p($c) eq $bp}]
+    if {!$eq} { set same 0 }
+    puts "$c: idn $n($c) A, idp $p($c) A ([expr {$eq ? "equal to" : "DIFFERENT from"}] the old deck's $bn $bp)"
 }
+if {!$same} { puts "corner_labels: the testbench does not reproduce the old deck"; exit 1 }
 set ok [expr {$n(sf) > $n(tt) && $p(sf) < $p(tt) && $n(fs) < $n(tt) && $p(fs) > $p(tt)}]
 puts [expr {$ok ? "corners: sf = fast nfet / slow pfet, fs the reverse" : "corners: labels do not hold"}]
 exit [expr {!$ok}]
