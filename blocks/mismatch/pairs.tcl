@@ -118,6 +118,9 @@ proc pairs::run {deck out seed0 runs jobs analysis files} {
     variable here
     set pids {}
     set corner [corner $deck]
+    # an earlier run's job folders go first: one split over more jobs would leave its seeds behind
+    # in job folders this run does not use, and fit.py reads every job folder
+    foreach d [glob -nocomplain -types d -directory $out job*] { file delete -force $d }
     for {set j 0} {$j < $jobs} {incr j} {
         set seeds {}
         for {set k $j} {$k < $runs} {incr k $jobs} { lappend seeds [expr {$seed0 + $k}] }
