@@ -114,8 +114,9 @@ $(B)/pex/$(BLOCK)_rc.spice: $(B)/layout/$(BLOCK).gds
 pex: $(B)/pex/$(BLOCK)_rc.spice
 check:
 	tclsh flow/check.tcl -block $(BLOCK)
+# DATASHEET=file writes it elsewhere (CI: under build/, so the committed one stays the main job's)
 datasheet:
-	tclsh flow/datasheet.tcl $(BLOCK)
+	tclsh flow/datasheet.tcl $(BLOCK) $(DATASHEET)
 
 release:
 	tclsh flow/check.tcl -release

@@ -1,16 +1,18 @@
 #!/usr/bin/env tclsh
-# Datasheet of a block from its measurements: blocks/BLOCK/datasheet.md.
+# Datasheet of a block from its measurements: blocks/BLOCK/datasheet.md, or OUT (CI writes its own
+# under build/: the committed datasheet is the main job's, at its run counts).
 # Per spec row: each corner, schematic vs post-layout; Monte Carlo rows as sigma (mean);
 # an offset histogram and the decision time over input common mode where the block has them.
-# usage: tclsh flow/datasheet.tcl BLOCK
+# usage: tclsh flow/datasheet.tcl BLOCK ?OUT?
 set here [file dirname [file normalize [info script]]]
 source $here/spec.tcl
 source $here/corners.tcl
 spec_read
 set block [lindex $argv 0]
-if {[llength $argv] != 1 || ![file exists blocks/$block/benches.mk]} {
-  puts "datasheet: unknown block '$block' (usage: tclsh flow/datasheet.tcl BLOCK)"; exit 2
+if {[llength $argv] ni {1 2} || ![file exists blocks/$block/benches.mk]} {
+  puts "datasheet: unknown block '$block' (usage: tclsh flow/datasheet.tcl BLOCK ?OUT?)"; exit 2
 }
+set dsfile [expr {[llength $argv] == 2 ? [lindex $argv 1] : "blocks/$block/datasheet.md"}]
 set res build/results/$block
 proc figs {view bench corner} {
   global res
@@ -113,5 +115,6 @@ if {$block eq "comparator" && [file exists build/mismatch/report.md]} {
     lappend out "## Mismatch fits the sizing used (full study: blocks/mismatch/report.md)" [string trim $fits] ""
   }
 }
-set fh [open blocks/$block/datasheet.md w]; puts $fh [join $out \n]; close $fh
-puts "datasheet: blocks/$block/datasheet.md"
+file mkdir [file dirname $dsfile]
+set fh [open $dsfile w]; puts $fh [join $out \n]; close $fh
+puts "datasheet: $dsfile"

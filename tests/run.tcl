@@ -77,7 +77,8 @@ t postsim   "$M postsim" 0
 t check     "tclsh flow/check.tcl" 1
 # the sizing's offset prediction against the transistor-level Monte Carlo, on both decks
 t offset_prediction "tclsh tests/offset_prediction.tcl" 1
-t datasheet "$M datasheet && head -40 blocks/comparator/datasheet.md"
+# CI's datasheet (40 runs) goes to build/: blocks/comparator/datasheet.md is the main job's
+t datasheet "$M datasheet DATASHEET=build/tests/datasheet.md && head -40 build/tests/datasheet.md"
 
 # -- planted faults: each must be caught by its own check ----------------------------------------
 t fault_minwidth [string map [list @RUNS@ $::mc_min_runs] {
