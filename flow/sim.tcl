@@ -42,7 +42,7 @@ if {![string is integer -strict $seed0] || ![string is integer -strict $runs] ||
     bad "SEED0 and RUNS must be integers, RUNS >= 1 (got '$seed0' '$runs')"
 }
 # a bench's control script passes its seed through an ngspice vector ($&seed), printed in 6 digits
-if {$seed0 < 0 || $seed0 + $runs > 999999} { bad "seeds $seed0..[expr {$seed0+$runs-1}] outside 0..999999 (ngspice prints a vector in 6 digits)" }
+if {$seed0 < 0 || $seed0 + $runs - 1 > 999999} { bad "seeds $seed0..[expr {$seed0+$runs-1}] outside 0..999999 (ngspice prints a vector in 6 digits)" }
 kit::need $name
 set deck [lindex [dict get $::corners $corner] 3]
 if {$deck eq ""} { set deck combined }

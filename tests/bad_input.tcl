@@ -28,7 +28,8 @@ set cases [list \
     {tclsh flow/sim.tcl comparator smoke sch nope}  nope  {tclsh flow/sim.tcl comparator smoke sch tt} \
     {tclsh flow/sim.tcl comparator smoke sch tt 1 1 -sizing build/tests/bad_input/none.tcl} none.tcl \
                                                           {tclsh flow/sim.tcl comparator smoke sch tt 1 1 -sizing tests/cases/bench_before/sizing.tcl} \
-    {tclsh flow/sim.tcl comparator offset sch tt 999990 20} 999990 {tclsh flow/sim.tcl comparator smoke sch tt} \
+    {tclsh flow/sim.tcl comparator smoke sch tt 999999 2} 1000000 {tclsh flow/sim.tcl comparator smoke sch tt 999999 1} \
+    {env MAKELEVEL=3 make -n layout BLOCK=comparator} nested {env MAKELEVEL=2 make -n layout BLOCK=comparator} \
     {tclsh flow/netlist.tcl comparator sim build/tests/bad_input build/tests/bad_input/empty.tcl} "missing size" \
                                                           {tclsh flow/netlist.tcl comparator sim build/tests/bad_input tests/cases/bench_before/sizing.tcl} \
     {tclsh flow/netlist.tcl nope sim build/tests/bad_input} nope {tclsh flow/netlist.tcl comparator sim build/tests/bad_input} \
