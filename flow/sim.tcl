@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Run one testbench of one block at one corner on one view; write its figures.
 # usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER ?SEED0 RUNS? ?-sizing FILE?
-#   BENCH names blocks/BLOCK/bench/tb_BENCH.sch, drawn in xschem. VIEW sch = the block's
-#   schematic, pex = its Magic RC extraction, pexc = its C-only extraction (build/BLOCK/pex).
+#   BENCH names blocks/BLOCK/bench/tb_BENCH.sch, drawn in xschem (BLOCK: any folder with benches).
+#   VIEW sch = the block's schematic, pex = its Magic RC extraction, pexc = its C-only extraction (build/BLOCK/pex).
 #   CORNER is a name of flow/corners.tcl. SEED0/RUNS (default 1 and 1) reach the bench's Monte
 #   Carlo loop; whether a bench is Monte Carlo is the bench's own (its models block).
 #   -sizing: the sizing file the block is netlisted with (default build/sizing/BLOCK.tcl).
@@ -30,7 +30,8 @@ if {$seed0 eq ""} { set seed0 1; set runs 1 }
 set name "sim $block $bench $view $corner"
 proc bad {msg} { puts "sim: $msg"; exit 2 }
 if {$sizing ne "" && ![file exists $sizing]} { bad "missing sizing file $sizing" }
-if {![file exists $root/blocks/$block/$block.sch]} { bad "unknown block $block (no blocks/$block/$block.sch)" }
+# a block is a folder with benches (the mismatch study's has benches and no block schematic)
+if {$block eq "" || ![file isdirectory $root/blocks/$block/bench]} { bad "unknown block $block (no blocks/$block/bench)" }
 set sch $root/blocks/$block/bench/tb_$bench.sch
 if {![file exists $sch]} {
     set have [lmap f [lsort [glob -nocomplain -directory $root/blocks/$block/bench tb_*.sch]] {string range [file rootname [file tail $f]] 3 end}]

@@ -102,5 +102,27 @@ foreach deck {combined ngspice} {
     check [expr {$why eq ""}] [format "%-8s pairs: %d runs x %d pairs' differences %s" $deck $n \
         [expr {([llength $old]-1)/$n}] [expr {$why eq "" ? "equal to the old netlist's" : $why}]]
 }
+# The study's own check of its drawn bench (pairs::check_netlist: devices in pairs.tcl's order with
+# its W/L, wrdata columns in that order, no failed tcleval), on the bench as drawn and on planted
+# edits of its netlist: two devices swapped, one W off by 0.01 um, two wrdata columns swapped, a
+# failed tcleval; each must fail.
+source $root/blocks/mismatch/pairs.tcl
+set net [netlist::bench mismatch $root/blocks/mismatch/bench/tb_pairs.sch $B/pairs [dict create corner tt]]
+set h [open $net]; set good [read $h]; close $h
+check [expr {![catch {pairs::check_netlist $net}]}] "tb_pairs as drawn passes its netlist check"
+set lines [split $good \n]
+set i [lsearch -regexp $lines {^xn0a }]; set j [lsearch -regexp $lines {^xn0b }]
+set swapped [lreplace [lreplace $lines $i $i [lindex $lines $j]] $j $j [lindex $lines $i]]
+regexp -line {^\s*wrdata lin_\S+ (\S+) (\S+) } $good -> c1 c2
+set plants [list "devices n0a and n0b swapped" [join $swapped \n] \
+    "n0a 0.01 um wider" [regsub -line {^(xn0a .* w=)0\.42 } $good {\10.43 }] \
+    "two wrdata columns swapped" [string map [list "$c1 $c2" "$c2 $c1"] $good] \
+    "a failed tcleval" "$good\n?\n"]
+foreach {what text} $plants {
+    set f $B/pairs/planted.spice
+    set h [open $f w]; puts -nonewline $h $text; close $h
+    set caught [catch {pairs::check_netlist $f} err]
+    check [expr {$caught && $text ne $good}] "tb_pairs with $what fails: $err"
+}
 puts "bench_equiv: $fails failed"
 exit [expr {$fails > 0}]
