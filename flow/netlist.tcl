@@ -16,6 +16,10 @@ source $netlist::here/kit.tcl
 proc netlist::run_xschem {sch outdir pre log {mode ""}} {
     variable root
     file mkdir $outdir
+    # xschem creates its user folder (~/.xschem) on a first start; two first starts at once (an
+    # empty HOME, benches netlisted side by side) race there and one writes no netlist. The folder
+    # made beforehand, each start finds it and creates nothing.
+    if {[info exists ::env(HOME)]} { file mkdir $::env(HOME)/.xschem }
     set rc [catch {exec xschem -n -s -q -x --rcfile $root/xschemrc --preinit $pre --tcl $mode -o $outdir $sch \
         </dev/null >& $log} err]
     set fh [open $log]; set text [read $fh]; close $fh
