@@ -1,23 +1,38 @@
 #!/usr/bin/env tclsh
-# Spec checker: holds every measured figure against spec/avesar.spec, per view and corner,
-# prints the table and the one UNMET list.
-# usage: tclsh flow/check.tcl [-block B] [-view V] [-bench "B1 B2"] [-corner "C1 C2"] [-release] [-results DIR]
-#   -view/-bench restrict the check to what a partial run (make sim, make postsim) produced.
-# Exit 1 when a measured binding figure misses, a built block lacks a figure, or (-release, or
-# once a release tag exists) the UNMET list holds any row.
+# Specification check: holds every measured figure against spec/avesar.spec, per view and corner,
+# judges every deliverable (block, check, planted fault) by the evidence the flow wrote, and prints
+# the table and the one UNMET list.
+# usage: tclsh flow/check.tcl [-block B] [-view V] [-bench "B1 B2"] [-corner "C1 C2"] [-release]
+#                             [-results DIR] [-spec FILE] [-verdicts DIR] [-blocks DIR]
+#   -block/-view/-bench/-corner restrict the figure check to what a partial run (make sim, make
+#   postsim) produced; deliverables are judged only by a whole check (no restriction).
+#   -results (default build/results), -verdicts (default build/verdicts) and -blocks (default blocks,
+#   where blocks/B/benches.mk plans each bench's corners and views) let the checker's own cases run
+#   on their own folders. Attempt records are read beside the spec file (ID.attempts).
+# The UNMET list holds every binding row not met or not measured, every stretch row not measured,
+# and every deliverable whose evidence is missing or says fail. A binding row with an analysis and
+# three recorded attempts stands in it as out of reach, with its best figure.
+# Writes the block's step verdict (build/verdicts/B/sim or postsim) when it checks one view of one
+# block over all of its benches at every corner.
+# Exit 1 when a measured binding figure misses or a built block lacks one (rows out of reach aside),
+# or (-release, or once a release tag exists) the UNMET list holds anything but rows out of reach;
+# 2 bad input.
 set here [file dirname [file normalize [info script]]]
 source $here/spec.tcl
 set only ""; set release 0; set resdir build/results; set vonly ""; set bonly ""; set conly ""
+set vdir $::verdict_root; set vdir_given 0; set res_given 0; set blocksdir blocks
 for {set i 0} {$i < [llength $argv]} {incr i} {
   switch -- [lindex $argv $i] {
-    -block   { set only  [lindex $argv [incr i]] }
-    -view    { set vonly [lindex $argv [incr i]] }
-    -bench   { set bonly [lindex $argv [incr i]] }
-    -corner  { set conly [lindex $argv [incr i]] }
-    -results { set resdir [lindex $argv [incr i]] }
-    -spec    { set ::specfile [lindex $argv [incr i]] }
-    -release { set release 1 }
-    default  { puts "check: unknown option [lindex $argv $i]"; exit 2 }
+    -block    { set only  [lindex $argv [incr i]] }
+    -view     { set vonly [lindex $argv [incr i]] }
+    -bench    { set bonly [lindex $argv [incr i]] }
+    -corner   { set conly [lindex $argv [incr i]] }
+    -results  { set resdir [lindex $argv [incr i]]; set res_given 1 }
+    -spec     { set ::specfile [lindex $argv [incr i]] }
+    -verdicts { set vdir [lindex $argv [incr i]]; set vdir_given 1 }
+    -blocks   { set blocksdir [lindex $argv [incr i]] }
+    -release  { set release 1 }
+    default   { puts "check: unknown option [lindex $argv $i]"; exit 2 }
   }
 }
 if {[catch spec_read err]} { puts "check: $err"; exit 2 }
@@ -25,27 +40,30 @@ source $here/corners.tcl
 # what a restriction names must exist: one line naming it, exit 2
 proc bad {msg} { puts "check: $msg"; exit 2 }
 set known_blocks [lsort -unique [concat [lmap r $::spec_rows {dict get $::spec $r block}] \
-    [lmap d [glob -nocomplain -type d blocks/*] {file tail $d}]]]
+    [lmap d [glob -nocomplain -type d $blocksdir/*] {file tail $d}]]]
 if {$only ne "" && $only ni $known_blocks} { bad "unknown block $only (blocks: $known_blocks)" }
 if {$vonly ne "" && $vonly ni {sch pex}} { bad "unknown view $vonly (sch or pex)" }
 foreach c $conly { if {![dict exists $::corners $c]} { bad "unknown corner $c (corners: [dict keys $::corners])" } }
 set known_benches [lmap r $::spec_rows {dict get $::spec $r bench}]
-foreach f [glob -nocomplain blocks/*/bench/tb_*.sch] { lappend known_benches [string range [file rootname [file tail $f]] 3 end] }
+foreach f [glob -nocomplain $blocksdir/*/bench/tb_*.sch] { lappend known_benches [string range [file rootname [file tail $f]] 3 end] }
 foreach b $bonly { if {$b ni $known_benches} { bad "unknown bench $b (benches: [lsort -unique $known_benches])" } }
 if {![catch {exec git tag --list} tags] && [string trim $tags] ne ""} { set released 1 } else { set released 0 }
+set whole [expr {$only eq "" && $vonly eq "" && $bonly eq "" && $conly eq ""}]
 
-# expected views and corners per bench, from blocks/B/benches.mk
+# expected views and corners per bench, and the block's benches, from blocks/B/benches.mk
 proc bench_plan {block} {
-  set f blocks/$block/benches.mk
-  set plan [dict create views {sch}]
+  set f $::blocksdir/$block/benches.mk
+  set plan [dict create views {sch} benches {}]
   if {![file exists $f]} { return $plan }
   set fh [open $f]; set t [read $fh]; close $fh
   foreach line [split $t \n] {
     if {[regexp {^\s*CORNERS_(\w+)\s*:?=\s*(.*)$} $line -> b c]} { dict set plan corners,$b [string trim $c] }
     if {[regexp {^\s*VIEWS\s*:?=\s*(.*)$} $line -> v]} { dict set plan views [string trim $v] }
+    if {[regexp {^\s*BENCHES\s*:?=\s*(.*)$} $line -> v]} { dict set plan benches [string trim $v] }
   }
   return $plan
 }
+proc plan_corners {plan bench} { expr {[dict exists $plan corners,$bench] ? [dict get $plan corners,$bench] : "tt"} }
 proc values {resdir block view bench corner fig} {
   set f $resdir/$block/$view/${bench}_$corner.fig
   if {![file exists $f]} { return {} }
@@ -61,7 +79,7 @@ proc stats {vals} {
   set w 0.0; foreach v $vals { if {abs($v)>abs($w)} { set w $v } }
   list $n $m $sd $w
 }
-# margin > 0 means met
+# {worst margin}: margin >= 0 means met
 proc judge {stat limit vals} {
   switch $stat {
     max    { set x [tcl::mathfunc::max {*}$vals]; return [list $x [expr {$limit-$x}]] }
@@ -70,62 +88,166 @@ proc judge {stat limit vals} {
     sigma  { lassign [stats $vals] n m sd w; return [list $sd [expr {$limit-$sd}]] }
   }
 }
-set unmet {}; set fails 0; set lines {}
-set hdr [format "%-13s %-4s %-10s %12s  %-9s %9s %-5s  %-8s %s" row view corner measured limit margin unit result detail]
+# the best of several figures for a stat (attempts, measurements)
+proc best {stat vals} {
+  switch $stat {
+    max - sigma { tcl::mathfunc::min {*}$vals }
+    min         { tcl::mathfunc::max {*}$vals }
+    absmax      { set b [lindex $vals 0]; foreach v $vals { if {abs($v) < abs($b)} { set b $v } }; set b }
+  }
+}
+# A row's record of attempts (spec/ID.attempts beside the spec file): {analysis? {figure ...}}.
+# "analysis: text" lines (at least one, not empty) and "attempt N | what was tried | figure" lines;
+# attempts count once per number and only with a numeric figure; any other "attempt" line is bad input.
+proc attempts {id} {
+  set f [file join [file dirname $::specfile] $id.attempts]
+  if {![file isfile $f]} { return [list 0 {}] }
+  set fh [open $f]; set t [read $fh]; close $fh
+  set analysis 0; set figs [dict create]; set ln 0
+  foreach l [split $t \n] {
+    incr ln
+    if {[regexp {^\s*analysis:\s*(\S.*)$} $l]} { set analysis 1; continue }
+    if {[regexp {^\s*attempt\M} $l]} {
+      if {![regexp {^\s*attempt\s+(\d+)\s*\|([^|]*)\|\s*(\S+)\s*$} $l -> k what fig] || [string trim $what] eq ""
+          || ![string is double -strict $fig]} {
+        bad "$id.attempts line $ln: want 'attempt N | what was tried | figure', got: $l"
+      }
+      dict set figs $k $fig
+    }
+  }
+  list $analysis [dict values $figs]
+}
+
+set unmet {}; set fails 0; set lines {}; set reach {}
+set counts [dict create]
+proc unmet {kind text} { lappend ::unmet [list $kind $text]; dict incr ::counts $kind }
+set fmt "%-15s %-4s %-10s %12s  %-9s %9s %-5s  %-8s %s"
+set hdr [format $fmt row view corner measured limit margin unit result detail]
+# figures per view judged over every bench of a block (for the sim/postsim verdicts)
+set viewok [dict create]
 foreach id $::spec_rows {
   set r [dict get $::spec $id]
   dict with r {}
   if {$only ne "" && $block ne $only} continue
   if {$bonly ne "" && $bench ni $bonly} continue
-  set lim [spec_limit $id]
+  set lim $limit
   set op [dict get {max <= min >= absmax |x|<= sigma "s<="} $stat]
-  if {![file isdirectory blocks/$block]} {
-    lappend lines [format "%-13s %-4s %-10s %12s  %-9s %9s %-5s  %-8s %s" $id - - - "$op$lim" - $unit "NOTBUILT" "brief: $brief"]
-    if {$class eq "binding"} { lappend unmet "$id: not yet measured (block $block not built) - brief: $brief" }
-    continue
-  }
-  set plan [bench_plan $block]
-  set rowok 1
-  foreach view [dict get $plan views] {
-    if {$vonly ne "" && $view ne $vonly} continue
-    set corners [expr {[dict exists $plan corners,$bench] ? [dict get $plan corners,$bench] : "tt"}]
-    foreach corner $corners {
-      if {$conly ne "" && $corner ni $conly} continue
-      set vals [values $resdir $block $view $bench $corner $figure]
-      if {![llength $vals]} {
-        lappend lines [format "%-13s %-4s %-10s %12s  %-9s %9s %-5s  %-8s %s" $id $view $corner - "$op$lim" - $unit MISSING "no figure"]
-        set rowok 0; incr fails; continue
+  set cnt [expr {$n eq "-" ? "" : ($stat eq "sigma" ? " over $n runs" : " over $n points")}]
+  lassign [attempts $id] analysis tries
+  set out_of_reach [expr {$class eq "binding" && $analysis && [llength $tries] >= 3}]
+  set tag [expr {$class eq "binding" ? "" : " (stretch)"}]
+  if {![file isdirectory $blocksdir/$block]} {
+    lappend lines [format $fmt $id - - - "$op$lim" - $unit "NOTBUILT" "$origin"]
+    set why "not yet measured (block $block not built)"
+  } else {
+    set plan [bench_plan $block]
+    set bad_items {}; set missing_items {}; unset -nocomplain wmargin worst
+    foreach view [dict get $plan views] {
+      if {$vonly ne "" && $view ne $vonly} continue
+      foreach corner [plan_corners $plan $bench] {
+        if {$conly ne "" && $corner ni $conly} continue
+        set vals [values $resdir $block $view $bench $corner $figure]
+        if {![llength $vals]} {
+          lappend lines [format $fmt $id $view $corner - "$op$lim" - $unit MISSING "no figure"]
+          lappend missing_items "$view $corner"; dict set viewok $block,$view 0
+          continue
+        }
+        lassign [judge $stat $lim $vals] x margin
+        set detail ""
+        if {$stat eq "sigma"} {
+          lassign [stats $vals] nr m sd w
+          set detail [format "MC n=%d mean=%.3g sigma=%.3g worst=%.3g" $nr $m $sd $w]
+          # the run count is a term of the verdict: too few runs fail the row whatever their sigma
+          if {$nr < $n} { set margin -1; append detail " (fewer than $n runs)" }
+        } else {
+          if {[llength $vals] > 1} { set detail "worst of [llength $vals]" }
+          if {$n ne "-"} {
+            set got [values $resdir $block $view $bench $corner ${figure}_n]
+            if {[llength $got] != 1 || $got != $n} {
+              set margin -1
+              append detail " (over [expr {[llength $got] ? [join $got ,] : "an unstated number of"}] points, not $n)"
+            }
+          }
+        }
+        # a scan that reached its end without failing reports its end, not a limit (FIG name_found 0)
+        set found [values $resdir $block $view $bench $corner ${figure}_found]
+        if {[llength $found] && [lsearch -exact $found 1] < 0} { append detail " scan end: no limit found" }
+        set res [expr {$margin >= 0 ? "pass" : ($class eq "binding" ? "FAIL" : "miss")}]
+        if {$margin < 0} { lappend bad_items "$view $corner"; dict set viewok $block,$view 0 }
+        if {![info exists wmargin] || $margin < $wmargin} { set wmargin $margin; set worst $x }
+        lappend lines [format "%-15s %-4s %-10s %12.4g  %-9s %9.3g %-5s  %-8s %s" $id $view $corner $x "$op$lim" $margin $unit $res [string trim $detail]]
       }
-      lassign [judge $stat $lim $vals] x margin
-      set detail ""
-      if {$stat eq "sigma"} {
-        lassign [stats $vals] n m sd w
-        set detail [format "MC n=%d mean=%.3g sigma=%.3g worst=%.3g" $n $m $sd $w]
-        if {$n < $::mc_min_runs} { set margin -1; append detail " (fewer than $::mc_min_runs runs)" }
-      } elseif {[llength $vals] > 1} {
-        set detail "worst of [llength $vals]"
-      }
-      # a scan that reached its end without failing reports its end, not a limit (FIG name_found 0)
-      set found [values $resdir $block $view $bench $corner ${figure}_found]
-      if {[llength $found] && [lsearch -exact $found 1] < 0} { append detail "scan end: no limit found" }
-      # the verdict after the run count: too few runs fail the row whatever their sigma
-      set res [expr {$margin >= 0 ? "pass" : ($class eq "binding" ? "FAIL" : "miss")}]
-      if {$margin < 0} { set rowok 0; if {$class eq "binding"} { incr fails } }
-      lappend lines [format "%-13s %-4s %-10s %12.4g  %-9s %9.3g %-5s  %-8s %s" $id $view $corner $x "$op$lim" $margin $unit $res $detail]
     }
+    set why ""
+    if {[llength $missing_items]} { set why "not measured at [join $missing_items {, }]" }
+    if {[llength $bad_items]} {
+      set where [expr {[llength $bad_items] > 1 && ![llength $missing_items] && [llength $bad_items] == [llength [dict get $plan views]] * [llength [plan_corners $plan $bench]] && $vonly eq "" && $conly eq ""
+          ? "any corner or view" : [join $bad_items {, }]}]
+      set why "[expr {$why eq "" ? "" : "$why; "}]not met at $where (worst [format %.4g $worst] $unit$cnt)"
+    }
+    # a missed or missing binding figure of a built block fails the check, unless the row is out of reach
+    if {$why ne "" && $class eq "binding" && !$out_of_reach} { incr fails }
+    if {$class eq "stretch" && ![llength $missing_items]} { set why "" }
   }
-  if {!$rowok && $class eq "binding"} { lappend unmet "$id: not met (see table) - brief: $brief" }
-  if {$revised ne "-"} { lappend lines "    $id revised $limit -> $revised $unit: $reason (brief: $brief)" }
+  if {$why eq ""} continue
+  if {$out_of_reach} {
+    set b [best $stat $tries]
+    lappend reach $id
+    unmet reach "$id: out of reach ([llength $tries] attempts recorded in $id.attempts, best [format %.4g $b] $unit; now: $why) - $origin"
+  } else {
+    unmet [expr {$class eq "binding" ? "binding" : "stretch"}] "$id$tag: $why - $origin"
+  }
 }
+
+# ---- deliverables, by their evidence (a whole check only)
+if {$whole} {
+  foreach id $::deliv_rows {
+    set d [dict get $::deliv $id]
+    set gaps {}
+    foreach e [dict get $d evidence] {
+      regexp {^(step|test):(.*)$} $e -> k p
+      set path [expr {$k eq "test" ? "tests/$p" : $p}]
+      lassign [verdict_read $vdir $path] state text
+      if {$state eq "missing"} { lappend gaps "$e: no evidence" } elseif {$state eq "fail"} { lappend gaps "$e: says fail" }
+    }
+    set kind [dict get $d kind]
+    lappend lines [format $fmt $id - - - - - - [expr {[llength $gaps] ? "OPEN" : "done"}] "$kind: [dict get $d what]"]
+    if {[llength $gaps]} { unmet $kind "$kind $id: [join $gaps {; }] - [dict get $d what]" }
+  }
+}
+
+# ---- the block's step verdict: one view of one block over all of its benches at every corner
+if {$only ne "" && $vonly ne "" && $conly eq "" && (!$res_given || $vdir_given)} {
+  set plan [bench_plan $only]
+  set all [dict get $plan benches]
+  if {[llength $all] && [lsort $bonly] eq [lsort $all]} {
+    set ok [expr {![dict exists $viewok $only,$vonly] || [dict get $viewok $only,$vonly]}]
+    set ::verdict_root $vdir
+    verdict_write $only/[dict get {sch sim pex postsim} $vonly] $ok "spec check of $only $vonly over [join $all {, }]"
+  }
+}
+
 puts "== spec check ([expr {$only eq "" ? "all blocks" : $only}]) =="
 puts $hdr
 puts [join $lines \n]
-puts "== UNMET ([llength $unmet] binding rows) =="
-foreach u $unmet { puts "  $u" }
+set parts {}
+foreach {k w} {binding "binding rows" reach "out of reach" stretch "stretch rows" block blocks check checks fault "planted faults"} {
+  if {[dict exists $counts $k]} {
+    set c [dict get $counts $k]
+    lappend parts "$c [expr {$c == 1 ? [regsub {s( |$)} $w {\1}] : $w}]"
+  }
+}
+puts "== UNMET ([llength $unmet][expr {[llength $parts] ? ": [join $parts {, }]" : ""}]) =="
+foreach u $unmet { puts "  [lindex $u 1]" }
 set rc 0
-if {$fails} { puts "check: $fails binding figure(s) missed or missing"; set rc 1 }
-if {($release || $released) && [llength $unmet]} {
-  puts "check: the UNMET list holds [llength $unmet] row(s): [expr {$release ? "no release" : "released project: a miss fails"}]"
+if {$fails} { puts "check: $fails binding row(s) missed or missing"; set rc 1 }
+set blocking [llength [lsearch -all -inline -not -index 0 $unmet reach]]
+if {$release && !$whole} {
+  puts "check: a release is judged by a whole check (no -block, -view, -bench or -corner)"; set rc 1
+} elseif {($release || $released) && $blocking} {
+  puts "check: the UNMET list holds $blocking entr[expr {$blocking == 1 ? "y" : "ies"}] not out of reach: [expr {$release ? "no release" : "released project: a miss fails"}]"
   set rc 1
+} elseif {$release && [llength $reach]} {
+  puts "check: release with [llength $reach] row(s) out of reach: [join $reach {, }]"
 }
 exit $rc

@@ -73,4 +73,6 @@ if {[file exists $root/blocks/$block/guardring]} {
 if {[file exists $root/blocks/$block/pairrule]} {
     if {[pairrule::check $block $lay] != 0} { set rc 1 }
 }
+# the block's own layout leaves its verdict (a planted fault's copy does not)
+if {$laydir eq ""} { verdict_write $block/drc [expr {$rc == 0}] "DRC magic $nm, klayout $nk, project rules [expr {$rc == 0 ? "pass" : "checked"}]" }
 exit $rc

@@ -25,7 +25,9 @@ if {![file isdirectory $lay]} { step::bad "LVS $block: FAIL (no layout folder $l
 set out [expr {$laydir eq "" ? "$root/build/$block/lvs" : [file normalize $lay/../lvs]}]
 file delete -force $out
 file mkdir $out
-proc fail {why} { puts "LVS $::block: FAIL ($why)"; exit 1 }
+# the block's own layout leaves its verdict (a planted fault's copy does not)
+proc verdict {ok line} { if {$::laydir eq ""} { verdict_write $::block/lvs $ok $line } }
+proc fail {why} { puts "LVS $::block: FAIL ($why)"; verdict 0 "LVS: $why"; exit 1 }
 if {![file isfile $lay/$block.mag]} { fail "no $block.mag in $lay" }
 
 set t0 [clock seconds]
@@ -76,3 +78,4 @@ if {[string first "Circuits match uniquely." $rep] < 0} {
 if {[regexp {failed pin matching|altered to match|[Pp]in mismatch} $rep]} { fail "pin mismatch" }
 if {$pl ne $ps} { fail "port order: layout ($pl) vs schematic ($ps)" }
 puts "LVS $block: PASS (unique match, pins $pl, $secs s)"
+verdict 1 "LVS: unique match, pins $pl"

@@ -25,7 +25,7 @@ if {![file isdirectory $lay]} { step::bad "PEX $block: FAIL (no layout folder $l
 set out $root/build/$block/pex
 file delete -force $out
 file mkdir $out
-proc fail {why} { puts "PEX $::block: FAIL ($why)"; exit 1 }
+proc fail {why} { puts "PEX $::block: FAIL ($why)"; verdict_write $::block/pex 0 "PEX: $why"; exit 1 }
 if {![file isfile $lay/$block.mag]} { fail "no $block.mag in $lay" }
 
 # the schematic's .subckt line: each extraction must come out with the same ports in the same order
@@ -79,4 +79,5 @@ foreach mode {c rc} {
     puts "PEX $block $mode: $nd devices, $nc C, $nr R${smoke}([step::secs $t0] s)"
 }
 if {$rc == 0} { puts "PEX $block: PASS" }
+verdict_write $block/pex [expr {$rc == 0}] "PEX: C and RC extraction, ports as the schematic's[expr {$rc ? "; a smoke test failed" : ""}]"
 exit $rc

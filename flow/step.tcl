@@ -7,6 +7,8 @@ namespace eval step {
     variable root [file dirname $here]
 }
 source $step::here/kit.tcl
+# the verdict files the specification's deliverables are judged by (verdict_write)
+source $step::here/spec.tcl
 
 # bad input: one line naming what is wrong, exit 2
 proc step::bad {msg} { puts $msg; exit 2 }

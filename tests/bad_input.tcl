@@ -9,9 +9,9 @@ cd $root
 set fails 0
 set B build/tests/bad_input
 file delete -force $B; file mkdir $B
-# a spec table with one row missing its reason field (10 fields)
+# a specification table with one row missing its count field (9 fields)
 set h [open $B/malformed.spec w]
-puts $h {{comp_energy   comparator  energy  energy  max  1.0  pJ  binding  "- (derived)"  -}}
+puts $h {{comp_energy   comparator  energy  energy  max  1.0  pJ  binding  "derived: 16 % of 100 uW"}}
 close $h
 # a sizing file that sizes nothing (with no build/sizing to fall back on, as netlist.tcl never does)
 close [open $B/empty.tcl w]
@@ -39,7 +39,7 @@ set cases [list \
     {tclsh flow/check.tcl -block comparator -view nope} nope {tclsh flow/check.tcl -block comparator -view sch -bench smoke} \
     {tclsh flow/check.tcl -block comparator -bench nope} nope {tclsh flow/check.tcl -block comparator -view sch -bench smoke} \
     {tclsh flow/check.tcl -block comparator -corner nope} nope {tclsh flow/check.tcl -block comparator -view sch -bench smoke -corner tt} \
-    {tclsh flow/check.tcl -spec build/tests/bad_input/malformed.spec} "row needs 11 fields" {tclsh flow/check.tcl -spec spec/avesar.spec -block comparator -view sch -bench smoke} \
+    {tclsh flow/check.tcl -spec build/tests/bad_input/malformed.spec} "row needs 10 fields" {tclsh flow/check.tcl -spec spec/avesar.spec -block comparator -view sch -bench smoke} \
     {tclsh flow/layout.tcl nope}                    nope  {make -n layout BLOCK=comparator} \
     {tclsh flow/layout.tcl comparator tests/cases/lay} "not a folder under build/" {tclsh flow/layout.tcl comparator build/tests/bad_input/lay} \
     {tclsh flow/drc.tcl comparator build/tests/bad_input/nolayout} nolayout {make -n drc BLOCK=comparator} \

@@ -1,10 +1,14 @@
 #!/usr/bin/env tclsh
 # The test suite CI runs (make test): the main flow at CI counts, then the planted faults.
-# Each test is a shell command; its log is build/tests/NAME.log. Ends with "N passed, N failed".
-# Counts: Monte Carlo never below the brief's 40 runs for the offset row.
+# Each test is a shell command; its log is build/tests/NAME.log and its verdict build/verdicts/tests/NAME
+# (the evidence the specification check reads for its deliverables). Ends with "N passed, N failed".
+# Counts: Monte Carlo never below the offset row's run count in the specification (comp_offset's n).
 source flow/spec.tcl
-set runs     [expr {max($::mc_min_runs, [info exists env(RUNS)] ? $env(RUNS) : 0)}]
+set mc_runs  [spec_n comp_offset]
+set runs     [expr {max($mc_runs, [info exists env(RUNS)] ? $env(RUNS) : 0)}]
 file mkdir build/tests
+# this run's verdicts only: a test that does not run now leaves no evidence from an earlier run
+file delete -force $::verdict_root/tests
 set passed 0; set failed 0; set t00 [clock seconds]
 # show: print the whole log (spec table, UNMET list, fit summary), not just the verdict
 proc t {name cmd {show 0}} {
@@ -20,6 +24,7 @@ proc t {name cmd {show 0}} {
   } else {
     incr passed; puts [format "ok    %-28s %4d s" $name $dt]
   }
+  verdict_write tests/$name [expr {!$rc}] "$dt s, log $log"
   flush stdout
   return [expr {!$rc}]
 }
@@ -50,13 +55,12 @@ t nokit {
     done
   done
 }
-# -- the spec table's own rules ---------------------------------------------------------------------
-t spec_rules {
-  for f in tests/cases/spec_revised_3x.spec tests/cases/spec_revised_noreason.spec; do
-    out=$(tclsh flow/check.tcl -spec $f 2>&1) && { echo "accepted $f"; exit 1; }; echo "$f: $out" | tail -1
-  done
-}
-# the checker's gates (max, min, |x| both signs, sigma, run count, stretch, missing), each just past and at its limit
+# -- the specification's own rules ------------------------------------------------------------------
+# the request's binding rows held to its own words (limit, stat, unit, count), first tried on planted tables
+t spec_request "tclsh tests/spec_request.tcl" 1
+# the checker's gates (max, min, |x| both signs, sigma, run count, stretch, missing) each just past and at
+# its limit; one corner of one view alone failing; deliverables by their evidence; rows out of reach and
+# the release
 t spec_cases "tclsh tests/spec_cases.tcl" 1
 t corner_labels "tclsh tests/corner_labels.tcl" 1
 # -- main flow ------------------------------------------------------------------------------------------
@@ -87,7 +91,6 @@ t pairrule_cases "tclsh tests/pairrule_cases.tcl" 1
 t layout_variants "tclsh tests/layout_variants.tcl 4 12 6" 1
 t pex       "$M pex" 1
 t postsim   "$M postsim" 0
-t check     "tclsh flow/check.tcl" 1
 # the sizing's offset prediction against the transistor-level Monte Carlo, on both decks
 t offset_prediction "tclsh tests/offset_prediction.tcl" 1
 # the offset figure against another method: a slow ramp of decisions against the bisection, seeds 1..3
@@ -101,7 +104,7 @@ t comparator_rows "tclsh tests/comparator_rows.tcl -selftest && tclsh tests/comp
 t datasheet "$M datasheet DATASHEET=build/tests/datasheet.md && head -40 build/tests/datasheet.md"
 
 # -- planted faults: each must be caught by its own check ----------------------------------------
-t fault_minwidth [string map [list @RUNS@ $::mc_min_runs] {
+t fault_minwidth [string map [list @RUNS@ $mc_runs] {
   F=build/faults/minwidth; rm -rf $F; mkdir -p $F
   tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target 3 -minwidth -out $F/sizing/comparator.tcl || exit 1
   BUILD=$F tclsh flow/sim.tcl comparator offset sch tt 1 @RUNS@ -sizing $F/sizing/comparator.tcl || exit 1
@@ -109,10 +112,15 @@ t fault_minwidth [string map [list @RUNS@ $::mc_min_runs] {
   echo "$out"
   [ $rc != 0 ] && echo "$out" | grep -q '^comp_offset .* FAIL' && echo "fault minwidth: caught by the offset row"
 }]
-foreach f {noring short open missize spacing m2width m2width_min m2space m2space_min m3width m3width_min
-           m3space m3space_min ringgap ringgap_0 lvswide lvswide_in pairwide pairswap} {
+# each with its twin: DRC width and spacing on li1, met2, met3 and met4 5 nm under the kit's minimum and
+# at it; one pin renamed while the others match (LVS over ports) and the pin's label redrawn
+foreach f {noring short open missize spacing liwidth liwidth_min lispace lispace_min m2width m2width_min
+           m2space m2space_min m3width m3width_min m3space m3space_min m4width m4width_min m4space m4space_min
+           ringgap ringgap_0 lvswide lvswide_in pinrename pinrename_none pairwide pairswap} {
   t fault_$f "tclsh tests/faults/run_layout_fault.tcl $f" 1
 }
+# -- the specification check last: every figure, and every deliverable by the evidence this run wrote
+t check     "tclsh flow/check.tcl" 1
 puts "total [expr {[clock seconds]-$t00}] s"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,18 +1,60 @@
 #!/usr/bin/env tclsh
-# The spec checker's gates from each side: flow/check.tcl run on the committed cases
-# (tests/cases/spec/gates.spec, one row per case, and its figures under tests/cases/spec/results)
-# must give each row its verdict word (FAIL, pass, miss, MISSING), exit with the status that goes
-# with it (1 for a binding FAIL or MISSING, else 0) and print as measured the worst value (the
-# largest for a max, the smallest for a min, the largest |x| with its sign, the sample sigma).
-# Each "past" case is one step of the printed precision (4 significant digits) beyond the limit,
-# its "at" twin the limit itself; the run count is tried at 39 and 40 runs with a tiny sigma.
-# One line per case; then all rows in one run, so no row's verdict leaks into another's.
+# The specification checker (flow/check.tcl) from each side of every gate, on committed cases:
+# 1. gates (tests/cases/spec/gates.spec, figures under tests/cases/spec/results): each row its verdict
+#    word (FAIL, pass, miss, MISSING), the exit status that goes with it (1 for a binding FAIL or
+#    MISSING, else 0) and as measured the worst value (the largest for a max, the smallest for a min,
+#    the largest |x| with its sign, the sample sigma). "past" is one step of the printed precision (4
+#    significant digits) beyond the limit, its "at" twin the limit itself; runs at 39 and 40.
+# 2. one item alone (tests/cases/spec/corners): each row over five corners and two views where exactly
+#    one corner of one view is one step past (max, min, |x| of each sign, sigma, run count, FFT points):
+#    the row fails there and only there, and its UNMET entry names that view and corner; each twin at
+#    the limit passes with no UNMET entry.
+# 3. deliverables (tests/cases/spec/deliv): judged by verdict files only; evidence missing, saying
+#    fail, or half of it, keeps the deliverable in the UNMET list.
+# 4. rows out of reach and the release (tests/cases/spec/attempts): two attempts (release refused),
+#    three with the analysis (allowed, printed as out of reach with its best figure, its miss failing
+#    nothing), three and another unmet row (refused), three without the analysis (refused), a
+#    malformed attempt line (bad input).
 #   tclsh tests/spec_cases.tcl        (exit 0 = every verdict as expected)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set spec tests/cases/spec/gates.spec
-set res  tests/cases/spec/results
-# case (= row = bench)  verdict  exit  measured as printed
+set C tests/cases/spec
+set B build/tests/spec_cases
+file delete -force $B; file mkdir $B
+set fails 0
+proc check {ok line} {
+    puts [format "%-4s %s" [expr {$ok ? "ok" : "FAIL"}] $line]
+    if {!$ok} { incr ::fails }
+}
+# run flow/check.tcl: {exit output}
+proc chk {args} {
+    set rc [catch {exec tclsh flow/check.tcl {*}$args} out opts]
+    if {$rc} { set ec [dict get $opts -errorcode]; set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}] }
+    regsub {\n?child process exited abnormally$} $out {} out
+    list $rc $out
+}
+# the table lines of one row: {view corner measured verdict}
+proc rowlines {out id} {
+    set r {}
+    foreach l [split $out \n] { if {[lindex $l 0] eq $id} { lappend r [list [lindex $l 1] [lindex $l 2] [lindex $l 3] [lindex $l 7]] } }
+    return $r
+}
+proc unmet_lines {out} {
+    set in 0; set r {}
+    foreach l [split $out \n] {
+        if {[string match "== UNMET*" $l]} { set in 1; continue }
+        if {$in && [string match "  *" $l]} { lappend r [string trim $l] } elseif {$in} { set in 0 }
+    }
+    return $r
+}
+# the measured value as printed (%.4g) against the expected one, to the printed precision
+proc same {got want} {
+    if {$want eq "-" || $got eq "-"} { return [expr {$got eq $want}] }
+    if {![string is double -strict $got]} { return 0 }
+    expr {abs($got - $want) <= 5e-4 * abs($want) + 1e-12}
+}
+
+# ---- 1. gates: case (= row = bench)  verdict  exit  measured as printed
 set cases {
     max_past      FAIL     1  10.01
     max_at        pass     0  10
@@ -30,39 +72,96 @@ set cases {
     stretch_at    pass     0  10
     missing       MISSING  1  -
 }
-set fails 0
-# the row's line of a check.tcl table: {verdict measured}, "" when the row is not printed
-proc row {out id} {
-    foreach l [split $out \n] {
-        if {[lindex $l 0] eq $id && [lindex $l 1] eq "sch"} { return [list [lindex $l 7] [lindex $l 3]] }
-    }
-    return ""
-}
-# the measured value as printed (%.4g) against the expected one, to the printed precision
-proc same {got want} {
-    if {$want eq "-" || $got eq "-"} { return [expr {$got eq $want}] }
-    if {![string is double -strict $got]} { return 0 }
-    expr {abs($got - $want) <= 5e-4 * abs($want) + 1e-12}
-}
-proc check {ok line} {
-    puts [format "%-4s %s" [expr {$ok ? "ok" : "FAIL"}] $line]
-    if {!$ok} { incr ::fails }
-}
+set gates [list -spec $C/gates.spec -results $C/results -block comparator -view sch]
 foreach {id word rc x} $cases {
-    set got_rc [catch {exec tclsh flow/check.tcl -spec $spec -results $res -block comparator -view sch -bench $id} out]
-    lassign [row $out $id] got_word got_x
+    lassign [chk {*}$gates -bench $id] got_rc out
+    lassign [lindex [rowlines $out $id] 0] - - got_x got_word
     set ok [expr {$got_rc == $rc && $got_word eq $word && [same $got_x $x]}]
-    check $ok [format "%-13s %-8s exit %d  measured %-8s (expected %-7s exit %d, %s)" $id \
+    check $ok [format "gate %-13s %-8s exit %d  measured %-8s (expected %-7s exit %d, %s)" $id \
         [expr {$got_word eq "" ? "(no row)" : $got_word}] $got_rc $got_x $word $rc $x]
     if {!$ok} { puts $out }
 }
 # every row at once: one binding FAIL or MISSING fails the run, and each row keeps its own verdict
-set got_rc [catch {exec tclsh flow/check.tcl -spec $spec -results $res -block comparator -view sch} out]
+lassign [chk {*}$gates] got_rc out
 set bad {}
 foreach {id word rc x} $cases {
-    lassign [row $out $id] got_word got_x
+    lassign [lindex [rowlines $out $id] 0] - - got_x got_word
     if {$got_word ne $word || ![same $got_x $x]} { lappend bad "$id: $got_word $got_x" }
 }
-check [expr {$got_rc == 1 && ![llength $bad]}] "all rows in one run: exit $got_rc (expected 1)[expr {[llength $bad] ? ", wrong: [join $bad {; }]" : ""}]"
+check [expr {$got_rc == 1 && ![llength $bad]}] "gates, all rows in one run: exit $got_rc (expected 1)[expr {[llength $bad] ? ", wrong: [join $bad {; }]" : ""}]"
+
+# ---- 2. one item alone: row  failing view and corner ("" for a twin)  measured there as printed
+set one {
+    max_one    {pex ss}  10.01     max_at     {}  10
+    min_one    {sch ff}  1.099     min_at     {}  1.1
+    absp_one   {pex sf}  0.5001    absp_at    {}  0.5
+    absn_one   {sch fs}  -0.5001   absn_at    {}  -0.5
+    sigma_one  {pex tt}  3.001     sigma_at   {}  3
+    runs_one   {pex ff}  0.1013    runs_at    {}  0.1013
+    points_one {sch ss}  57        points_at  {}  57
+}
+set plant {
+    max_one {pex ss} max_at {pex ss} min_one {sch ff} min_at {sch ff} absp_one {pex sf} absp_at {pex sf}
+    absn_one {sch fs} absn_at {sch fs} sigma_one {pex tt} sigma_at {pex tt} runs_one {pex ff} runs_at {pex ff}
+    points_one {sch ss} points_at {sch ss}
+}
+set corners_args [list -results $C/corners/results -blocks $C/corners/blocks -block caseblk]
+set fh [open $C/corners/corners.spec]; set spec_text [read $fh]; close $fh
+foreach {id where x} $one {
+    # the row alone in a table of its own, so its exit status is its own
+    set f $B/$id.spec
+    set h [open $f w]
+    foreach l [split $spec_text \n] { if {[string match "\{$id *" $l]} { puts $h $l } }
+    close $h
+    lassign [chk -spec $f {*}$corners_args] got_rc out
+    set lines [rowlines $out $id]
+    set failing [lmap l $lines {if {[lindex $l 3] ne "pass"} {lrange $l 0 1} else continue}]
+    set at [lsearch -inline -index 0 [lmap l $lines {list [lrange $l 0 1] [lindex $l 2]}] [dict get $plant $id]]
+    set um [unmet_lines $out]
+    if {$where eq ""} {
+        set ok [expr {$got_rc == 0 && [llength $lines] == 10 && ![llength $failing] && ![llength $um] && [same [lindex $at 1] $x]}]
+        set say "all 10 pass, [dict get $plant $id] at [lindex $at 1]"
+    } else {
+        set ok [expr {$got_rc == 1 && [llength $lines] == 10 && $failing eq [list $where] && [same [lindex $at 1] $x]
+                      && [llength $um] == 1 && [string match "$id: not met at $where (*" [lindex $um 0]]}]
+        set say "fails at [join $failing {, }] only ([lindex $at 1]); UNMET: [lindex $um 0]"
+    }
+    check $ok [format "one item %-10s exit %d, %s" $id $got_rc $say]
+    if {!$ok} { puts $out }
+}
+
+# ---- 3. deliverables by their evidence
+set want {d_missing d_fail d_half d_half_missing d_word}
+lassign [chk -spec $C/deliv/deliv.spec -results $C/deliv/results -blocks $C/corners/blocks -verdicts $C/deliv/verdicts] got_rc out
+set um [unmet_lines $out]
+set got [lmap l $um {lindex [split $l " :"] 1}]
+set ok [expr {$got_rc == 0 && $got eq $want}]
+check $ok "deliverables: UNMET holds ([join $got {, }]), d_done left it by its evidence (expected [join $want {, }])"
+if {!$ok} { puts $out }
+foreach {id why} {d_missing "test:t_missing: no evidence" d_fail "test:t_fail: says fail" d_half "test:t_fail: says fail"
+                  d_half_missing "step:caseblk/lvs: no evidence" d_word "test:t_word: says fail"} {
+    set l [lsearch -inline $um "* $id: *"]
+    check [expr {[string first $why $l] >= 0}] "deliverable $id: $l"
+}
+lassign [chk -release -spec $C/deliv/deliv.spec -results $C/deliv/results -blocks $C/corners/blocks -verdicts $C/deliv/verdicts] got_rc out
+check [expr {$got_rc == 1 && [string match "*no release*" $out]}] "deliverables: release refused while they stand (exit $got_rc)"
+
+# ---- 4. out of reach and the release: case  exit with -release  exit without  what the output must hold
+set att {
+    two          1 1 {*r_reach: not met at any corner or view*check: the UNMET list holds 1 entry not out of reach: no release*}
+    three        0 0 {*r_reach: out of reach (3 attempts recorded in r_reach.attempts, best 55.6 dB;*check: release with 1 row(s) out of reach: r_reach*}
+    three_other  1 0 {*r_reach: out of reach (3 attempts*r_other: not yet measured*no release*}
+    no_analysis  1 1 {*r_reach: not met at any corner or view*no release*}
+    malformed    2 2 {*r_reach.attempts line 4: want 'attempt N | what was tried | figure'*}
+}
+foreach {c rc_rel rc_plain pat} $att {
+    set args [list -spec $C/attempts/$c/case.spec -results $C/corners/results -blocks $C/corners/blocks -verdicts $C/deliv/verdicts]
+    lassign [chk -release {*}$args] r1 out1
+    lassign [chk {*}$args] r2 out2
+    set ok [expr {$r1 == $rc_rel && $r2 == $rc_plain && [string match $pat $out1]}]
+    set l [lindex [concat [unmet_lines $out1] [list [lindex [split [string trim $out1] \n] end]]] 0]
+    check $ok [format "attempts %-12s release exit %d, check exit %d (expected %d, %d): %s" $c $r1 $r2 $rc_rel $rc_plain $l]
+    if {!$ok} { puts $out1 }
+}
 puts "spec_cases: $fails failed"
 exit [expr {$fails > 0}]

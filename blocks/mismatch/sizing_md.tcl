@@ -24,7 +24,7 @@ lappend L "# Sizes from the mismatch fits" "" \
   "Input pair [format %g $::comp(win)]/[format %g $::comp(lin)] um in $::comp(nfin) fingers of [format %g $::comp(fin)] um; latch nfet [format %g $::comp(wln)]/[format %g $::comp(lln)] um, pfet [format %g $::comp(wlp)]/[format %g $::comp(llp)] um." "" \
   "Every size (um; the one design \`make\` and \`make test\` both sign off, sized from the fits of the committed seed set $::fitseeds): [join [lmap k {win lin nfin fin wln lln nfln fln wlp llp nflp flp wtail nftail wrst winvn winvp wdum} {string cat $k= $::comp($k)}] {, }]." "" \
   "| figure | combined | ngspice | limit |" "|---|---|---|---|" \
-  "| predicted offset sigma, mV | $::comp(sigma_pred) | $::comp(sigma_pred_other) | [spec_limit comp_offset] (brief: 3 mV over 40 runs) |" "" \
+  "| predicted offset sigma, mV | $::comp(sigma_pred) | $::comp(sigma_pred_other) | [spec_limit comp_offset] (sigma over [spec_n comp_offset] runs) |" "" \
   "The transistor-level offset Monte Carlo on both decks (corners tt and tt-ngspice) is in \`blocks/comparator/datasheet.md\`." "" \
   "## DAC unit capacitor (cap_mim_m3_1, \`blocks/mismatch/size_dac.tcl\`)" "" \
   "Vcm-based (merged-capacitor) switching, top-plate sampling, differential; each side holds c_j = 2^j units (j = 0..8) plus a dummy: $::dac(nunits) units a side. Sized for 3 sigma |DNL| <= $::dac(dnl3s) LSB at the MSB transition (binding row: [spec_limit adc_dnl] LSB), kT/C within a share of the SNDR row's noise budget, kit minimum size and spacing read from the kit." "" \

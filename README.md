@@ -25,7 +25,7 @@ Both commands first run `flow/deps.tcl`, which checks the tools, installs numpy 
 gnuplot (`gnuplot-nox`, Debian's package: the mismatch plots) if they are missing. The project
 relies on what the `chip` machine carries: the sky130A kit in `$PDK_ROOT` (default /opt/pdk),
 ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30, tclsh 8.6 (with tcllib), Python 3 with
-numpy. No package named in the brief is missing here.
+numpy. No package named in the request is missing here.
 
 ## Flow, per block
 
@@ -39,14 +39,14 @@ numpy. No package named in the brief is missing here.
 
 Each target builds what it needs, prints its figures and exits non-zero on a miss. Every Monte
 Carlo bench takes its first seed and run count from `SEED0`/`RUNS` (defaults 1 and 100; CI uses 40,
-the brief's count for the offset row). Bad input stops at once with one line naming it: an unknown
+the offset row's count in the specification). Bad input stops at once with one line naming it: an unknown
 block, bench, view or corner, a sizing file that does not exist, a malformed spec row. A missing
 or wrong kit (`PDK_ROOT`, `PDK`) makes every step print `nokit: <step> (...)` and fail; the one
 kit check is `flow/kit.tcl`.
 
 | where | what |
 |---|---|
-| `spec/avesar.spec` | the one spec table: every row of the brief plus the comparator's derived rows |
+| `spec/avesar.spec` | the one specification table: the request's rows, the comparator's derived rows, and the deliverables (blocks, checks, planted faults) |
 | `flow/` | the flow's steps, each a Tcl script: kit check (`kit.tcl`), netlist (xschem), bench settings (`tb.tcl`), sim (ngspice), layout, DRC, guard-ring check, input-pair check (`pairrule.tcl`; the geometry of both project rules in KLayout Python, `guardring.py`, `pairrule.py`), LVS, PEX (the Magic scripts they run), spec check, datasheet, set-up (`deps.tcl`) |
 | `xschemrc` | xschem's set-up in this folder: the kit's, the project's blocks, the bench settings |
 | `blocks/mismatch/` | matched-pair Monte Carlo on both decks (`bench/tb_pairs.sch` drawn from the lists of `pairs.tcl`, `run.tcl`), the corner-label bench `bench/tb_corners.sch`, `fit.py` (Pelgrom, constant-term form, per-length A_VT, MIM area/perimeter, full and improved Croon with rho and Rsd), `plots.gp`, `size.tcl` (comparator) and `size_dac.tcl` (DAC unit capacitor) as code, `report.md`, `sizing.md`, `pelgrom.png`, `croon.png` |
@@ -98,7 +98,8 @@ recharacterised models the flow simulates with) and `libs.tech/ngspice` (the ori
 same testbench (`blocks/mismatch/bench/tb_pairs.sch`, its sizes from `blocks/mismatch/pairs.tcl`:
 12 MOS geometries of each type, W*L 0.063..30 um^2 at four lengths; 7 MIM shapes from 2x2 to
 30x30 um and a 2x20 um strip) runs on both with the same seeds. `fit.py` fits both decks the same way and writes them side by side with every point's
-statistical error; the linear-regime Croon check (seed 000, eq. 7 and the improved eq. 8, rho
+statistical error; the linear-regime Croon check (A comparative mismatch study of the 20 nm Gate-Last and 28 nm
+Gate-First bulk CMOS technologies, section 3.3: eq. 7 and the improved eq. 8, rho
 measured, Rsd from the Y-function) passes where its error is within twice that statistical
 error, and otherwise names the term the model misses. The sizing uses the combined deck and
 prints what the ngspice deck predicts for the same sizes; the comparator's offset bench also runs
@@ -173,11 +174,34 @@ the halves).
 
 ## Specification and the UNMET list
 
-`flow/check.tcl` holds every figure in `build/results` against `spec/avesar.spec` per view
-(schematic, post-layout) and corner and prints margin and pass/fail, Monte Carlo as mean, sigma
-and worst. It ends with the UNMET list: every binding row not yet met or not yet measured. `make
-release` refuses while the list holds a row; once a release tag exists, any UNMET row fails CI.
-A limit may be revised once, by a factor of 2 (6 dB) at most, with a written reason; the checker
-rejects other revisions and prints the brief's figure beside every limit. `tests/spec_cases.tcl`
-tries each of the checker's gates (max, min, |x| of each sign, sigma, the 40-run minimum, a stretch
-row, a missing figure) one printed step past its limit and at it, on the cases in `tests/cases/spec/`.
+`spec/avesar.spec` is the one specification table; `flow/spec.tcl` reads it for every script. A row has
+one limit, the specification's, and it never changes: the request's six binding rows carry the
+request's own figures, and `tests/spec_request.tcl` holds their limit, stat, unit and count (40
+Monte Carlo runs, a 128-point FFT) to the request's lines, copied by command into
+`tests/fixtures/request_rows.md`. Each row names the bench that measures it and the count it is judged
+over (`n`: runs for a sigma row, points for an FFT row). A second table lists the deliverables: the
+blocks (comparator, DAC, SAR logic, sampler, converter core, the converter's top layout), the checks
+(DNL and INL from the extracted weights, the major-carry codes at transistor level, the co-simulated
+SAR logic, the 12-bit option) and the planted faults (the request's four, and for every block with a
+layout a device mis-sized, a net shorted, a net opened and a spacing cut). A deliverable is judged by
+the evidence the flow writes, never by a word in the table: `build/verdicts/BLOCK/STEP` (written by the
+spec check for `sim` and `postsim`, by `flow/drc.tcl`, `flow/lvs.tcl` and `flow/pex.tcl`) and
+`build/verdicts/tests/NAME` (written by `tests/run.tcl` for each test).
+
+`flow/check.tcl` holds every figure in `build/results` against its row per view (schematic,
+post-layout) and corner and prints margin and pass/fail, Monte Carlo as mean, sigma and worst. It ends
+with the UNMET list: every binding row not met or not measured (naming the corners and views where it
+misses), every stretch row not measured, every deliverable whose evidence is missing or says fail.
+A binding row may carry a record of attempts, `spec/ROW.attempts` (lines `analysis: ...` and
+`attempt N | what was tried | figure`); with the analysis and three attempts it stands in the list as
+out of reach, with its best figure. `make release` refuses while the list holds anything else; once a
+release tag exists, such an entry fails CI. `make test` runs the check last, after the planted faults,
+so the list it prints is judged on this run's evidence.
+
+`tests/spec_cases.tcl` tries the checker on committed cases (`tests/cases/spec/`): each gate (max, min,
+|x| of each sign, sigma, the run count, FFT points, a stretch row, a missing figure) one printed step
+past its limit and at it; over five corners and two views, one corner of one view alone past the limit
+(each stat kind, the sigma and the run count of a Monte Carlo row), which must fail there alone and be
+named; deliverables whose evidence is missing, says fail or is half there; and rows out of reach (two
+attempts: release refused; three: allowed; three and another unmet row: refused).
+

@@ -12,7 +12,7 @@ Every size (um; the one design `make` and `make test` both sign off, sized from 
 
 | figure | combined | ngspice | limit |
 |---|---|---|---|
-| predicted offset sigma, mV | 1.998 | 3.015 | 3.0 (brief: 3 mV over 40 runs) |
+| predicted offset sigma, mV | 1.998 | 3.015 | 3.0 (sigma over 40 runs) |
 
 The transistor-level offset Monte Carlo on both decks (corners tt and tt-ngspice) is in `blocks/comparator/datasheet.md`.
 
