@@ -8,8 +8,11 @@
 # Run folder build/BLOCK/lvs, or LAYDIR/../lvs for another layout; emptied first. It gets
 # BLOCK_lay.spice (extraction), BLOCK_lvs.spice (schematic), netgen.out (netgen's report) and logs.
 # netgen exits 0 whatever it finds, so the verdict is read from its report: PASS only on
-# "Circuits match uniquely." with no property errors, no pin mismatch, the ports in the
-# schematic's order and no black box. Prints one line, "LVS BLOCK: PASS (...)" or "LVS BLOCK: FAIL (why)".
+# "Circuits match uniquely." with no property errors, no pin mismatch, the same pin names on both
+# sides' .subckt lines, the ports in the schematic's order and no black box. Prints one line,
+# "LVS BLOCK: PASS (...)" or "LVS BLOCK: FAIL (why)". When the devices and nets match but the pins
+# do not (a pin label renamed, lost or added), the line names the pins: "FAIL (pins differ: layout
+# only P; schematic only Q; ...)", or netgen's mismatched pin rows when the names agree.
 # Exit 0 pass, 1 check failed, 2 bad input, 3 no kit.
 set here [file dirname [file normalize [info script]]]
 source $here/step.tcl
@@ -65,6 +68,28 @@ foreach l [step::grep {black box} $rep 1] {
     if {[string first sky130_fd_pr__ $l] < 0} { fail "black box in netgen report" }
 }
 if {$bb != 0 || $bb2 != 0} { fail "non-kit subcell in the extraction (black box)" }
+# Devices and nets matched ("Netlists match ...") but the pins may not: netgen then reports no
+# "Circuits match uniquely." but "Top level cell failed pin matching" after its pin table. A pin
+# name on one side's .subckt line only is a pin renamed, lost or added (SPICE names: no case).
+if {[regexp {Netlists match} $rep]} {
+    set lp [regexp -all -inline {\S+} [string tolower $pl]]
+    set sp [regexp -all -inline {\S+} [string tolower $ps]]
+    set lonly [lmap p $lp { if {$p ni $sp} { set p } else continue }]
+    set sonly [lmap p $sp { if {$p ni $lp} { set p } else continue }]
+    set ng [string trim [regsub {^Final result:} [lindex [step::grep {^Final result:} $rep] 0] ""]]
+    if {[llength $lonly] || [llength $sonly]} {
+        fail "pins differ: layout only [expr {[llength $lonly] ? [join $lonly ,] : "(none)"}];\
+            schematic only [expr {[llength $sonly] ? [join $sonly ,] : "(none)"}]; netgen: $ng"
+    }
+    # the same names, matched to other nets: netgen's pin rows marked **Mismatch**
+    set rows [lmap l [step::grep {\*\*Mismatch\*\*} $rep] {
+        if {[regexp {^(Number of|Device|Net)} $l]} continue
+        regsub -all {\s+} [string trim [regsub -all {\*\*Mismatch\*\*|\|} $l " "]] " "
+    }]
+    if {[llength $rows] || [regexp {failed pin matching} $rep]} {
+        fail "pin mismatch: [expr {[llength $rows] ? "layout|schematic [join $rows {, }]" : "pins"}]; netgen: $ng"
+    }
+}
 if {[string first "Circuits match uniquely." $rep] < 0} {
     set first {{re} {lindex [step::grep $re $::rep] 0}}
     set why  [apply $first {Netlists do not match|Circuits match with|Cells have no pins|do not match}]

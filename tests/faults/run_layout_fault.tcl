@@ -4,9 +4,13 @@
 # usage: tclsh tests/faults/run_layout_fault.tcl NAME        (NAME from the table below)
 # Each case is a Magic script tests/faults/layout_SCRIPT.tcl run on the copy, with the case's
 # parameter in AVESAR_FAULT_ARG, and the check that must decide it:
-#   ring: the guard-ring check (flow/guardring.tcl);  lvs: LVS (flow/lvs.tcl);
+#   ring: the guard-ring check (flow/guardring.tcl);
+#   lvs:  LVS (flow/lvs.tcl): a fault must fail it with the case's reason in its line (a net
+#         mismatch, property errors, or the pins that differ, named); a twin passes;
 #   drc:  DRC (flow/drc.tcl): a fault must fail it on its own rule only, in both decks (every rule
-#         Magic and KLayout list is the case's), with the project's checks passing; a twin passes all;
+#         Magic and KLayout list is the case's), with the project's checks passing; a twin passes all
+#         (width and spacing of li1, met2, met3 and met4 5 nm below the kit's minimum and at it, met1
+#         spacing 0.1 um: the table's comment gives the kit's rule names and values);
 #   pair: DRC (flow/drc.tcl) with the guard ring passing and the pair rule failing on exactly the
 #         case's checks, both decks at 0 (but for rules the case names as its drawing's own); and LVS
 #         must still pass (netgen cannot see these).
@@ -23,9 +27,18 @@ set here $root/tests/faults
 # name -> script, its parameter, the check, fail|pass, and for a failure its reason: a pattern its
 # failing line must hold (ring, lvs), the rule both DRC decks must name and only it ({magic klayout},
 # drc), or the pair rule's failing checks and the deck rules its drawing may trip ({checks rules},
-# pair). Minimum values from the kit: Magic's sky130A.tech (met2.1, met2.2, met3.1, met3.2) and the
-# KLayout deck (m2.1, m2.2, m3.1, m3.2) agree on met2 width 0.14, spacing 0.14, met3 width 0.3,
-# spacing 0.3 um; each is planted 5 nm below (fails) and at the minimum (passes).
+# pair). Minimum values from the kit: Magic's sky130A.tech (li.1, li.3, met1.2, met2.1, met2.2,
+# met3.1, met3.2, met4.1, met4.2) and the KLayout deck sky130A_mr.drc (li.1, li.3, m1.2, m2.1, m2.2,
+# m3.1, m3.2, m4.1, m4.2) agree on li1 width 0.17, spacing 0.17 (KLayout's li.1/li.3 apply outside
+# areaid:ce, which the comparator does not draw), met1 spacing 0.14, met2 width 0.14, spacing 0.14,
+# met3 and met4 width 0.3, spacing 0.3 um; each width and spacing of li1, met2, met3 and met4 is
+# planted 5 nm below (fails) and at the minimum (passes), in the free box with nothing else of the
+# layer within 0.5 um (layout_drcshape.tcl: the li1 shapes inside the p-ring clear of its contacts,
+# the met4 shapes moved up clear of the avss strap).
+# pinrename: outn's pin label renamed outx (no net of the schematic), every other pin as drawn:
+# netgen matches devices and nets but fails the pins, and flow/lvs.tcl names them ("pins differ:
+# layout only outx; schematic only outn"). Its twin pinrename_none draws outn's label again under its
+# own name on a quarter of its pin shape (a real change to the layout) and must pass.
 # netgen's tolerance on a MOS W and L (sky130A_setup.tcl: property tolerance {w 0.01} {l 0.01})
 # is 1 %: M11 is widened by the most the 5 nm grid allows within 1 % of its W (passes) and by one step
 # more (fails; at W 2.52 um: +25 nm 0.99 %, +30 nm 1.19 %, netgen prints "delta=1.19%, cutoff=1%").
@@ -36,6 +49,10 @@ set cases {
     open        {open     {}                    lvs  fail {FAIL \(mismatch}}
     missize     {missize  0.3                   lvs  fail {FAIL \(property errors}}
     spacing     {spacing  {}                    drc  fail {{\(met1\.2\)} {^'m1\.2'$}}}
+    liwidth     {drcshape {locali width 0.165}  drc  fail {{\(li\.1\)} {^'li\.1'$}}}
+    liwidth_min {drcshape {locali width 0.17}   drc  pass {}}
+    lispace     {drcshape {locali spacing 0.165} drc fail {{\(li\.3\)} {^'li\.3'$}}}
+    lispace_min {drcshape {locali spacing 0.17} drc  pass {}}
     m2width     {drcshape {metal2 width 0.135}  drc  fail {{\(met2\.1\)} {^'m2\.1'$}}}
     m2width_min {drcshape {metal2 width 0.14}   drc  pass {}}
     m2space     {drcshape {metal2 spacing 0.135} drc fail {{\(met2\.2\)} {^'m2\.2'$}}}
@@ -44,10 +61,16 @@ set cases {
     m3width_min {drcshape {metal3 width 0.3}    drc  pass {}}
     m3space     {drcshape {metal3 spacing 0.295} drc fail {{\(met3\.2\)} {^'m3\.2'$}}}
     m3space_min {drcshape {metal3 spacing 0.3}  drc  pass {}}
+    m4width     {drcshape {metal4 width 0.295}  drc  fail {{\(met4\.1\)} {^'m4\.1'$}}}
+    m4width_min {drcshape {metal4 width 0.3}    drc  pass {}}
+    m4space     {drcshape {metal4 spacing 0.295} drc fail {{\(met4\.2\)} {^'m4\.2'$}}}
+    m4space_min {drcshape {metal4 spacing 0.3}  drc  pass {}}
     ringgap     {ringgap  0.005                 ring fail {unenclosed: [1-9]}}
     ringgap_0   {ringgap  0                     ring pass {}}
     lvswide     {missize  past                  lvs  fail {FAIL \(property errors}}
     lvswide_in  {missize  inside                lvs  pass {}}
+    pinrename   {pinrename {outn outx}          lvs  fail {FAIL \(pins differ: layout only outx; schematic only outn;}}
+    pinrename_none {pinrename {outn outn}       lvs  pass {}}
     pairwide    {pairwide {}                    pair fail {{b c} {\(poly\.4\)}}}
     pairswap    {pairswap {}                    pair fail {a {}}}
 }
