@@ -5,14 +5,56 @@
 # an offset histogram, decisions (resolved, first crossing, glitch) with their waveforms, the energy's
 # parts and the common-mode walks where the block has them.
 # usage: tclsh flow/datasheet.tcl BLOCK ?OUT?
+#        tclsh flow/datasheet.tcl BLOCK -plot DIR ?SIM?
+# -plot: the plot step alone, DIR/decision.png from the decision waveforms under SIM (default
+# build/BLOCK/sim, the flow's run folders: SIM/VIEW/decision_tt/wave_K), drawn as the datasheet
+# draws it; it writes nothing else (tests/plots_repro.tcl runs it twice and compares the bytes).
 set here [file dirname [file normalize [info script]]]
 source $here/spec.tcl
 source $here/corners.tcl
-spec_read
 set block [lindex $argv 0]
-if {[llength $argv] ni {1 2} || ![file exists blocks/$block/benches.mk]} {
-  puts "datasheet: unknown block '$block' (usage: tclsh flow/datasheet.tcl BLOCK ?OUT?)"; exit 2
+set usage "tclsh flow/datasheet.tcl BLOCK ?OUT? | BLOCK -plot DIR ?SIM?"
+if {![file exists blocks/$block/benches.mk]} { puts "datasheet: unknown block '$block' (usage: $usage)"; exit 2 }
+set plotonly [expr {[lindex $argv 1] eq "-plot"}]
+if {$plotonly ? [llength $argv] ni {3 4} : [llength $argv] ni {1 2}} { puts "datasheet: usage: $usage"; exit 2 }
+
+# The decision plot: outp and outn at tt, 1 mV and 1 uV, each view, from the bench's waveforms
+# under SIM into PNG. Returns {drawn ""}, {none why} (no waveforms, no gnuplot) or {failed error}.
+# gnuplot -d: no init file (~/.gnuplot, a system gnuplotrc) reaches the plot. The waveforms' file
+# names reach the script, not the picture: the same data in another folder draws the same bytes.
+proc decision_plot {sim png} {
+  set waves {}
+  foreach vw {sch pex} {
+    foreach k {0 2} lbl {"1 mV" "1 uV"} {
+      set f $sim/$vw/decision_tt/wave_$k
+      if {[file exists $f]} { lappend waves [list $f "$vw $lbl"] }
+    }
+  }
+  if {![llength $waves]} { return [list none "no decision waveforms under $sim"] }
+  if {[catch {exec which gnuplot}]} { return [list none "no gnuplot"] }
+  file mkdir [file dirname $png]
+  set gp "set terminal pngcairo size 900,420 font ',10'\nset output '$png'\nset xlabel 'time after the clk edge (ns)'\nset ylabel 'V'\n"
+  append gp "set title 'Decisions at tt: outp (winner, solid) and outn (loser, dashed), 20 fF each'\nset grid\nset key outside right\nset xrange \[-0.2:3\]\n"
+  set pl {}; set i 1
+  foreach w $waves {
+    lassign $w f lbl
+    lappend pl "'$f' u ((\$1-1.025e-9)*1e9):2 w l lc $i lw 2 t '$lbl outp'" "'$f' u ((\$1-1.025e-9)*1e9):4 w l lc $i dt 2 t '$lbl outn'"
+    incr i
+  }
+  append gp "plot [join $pl {, }]\n"
+  if {[catch {exec gnuplot -d << $gp} err]} { return [list failed $err] }
+  return [list drawn ""]
 }
+if {$plotonly} {
+  set dir [lindex $argv 2]
+  set sim [expr {[llength $argv] == 4 ? [lindex $argv 3] : "build/$block/sim"}]
+  lassign [decision_plot $sim [file join $dir decision.png]] st why
+  if {$st ne "drawn"} { puts "datasheet: no decision plot ($why)"; exit 1 }
+  puts "datasheet: [file join $dir decision.png]"
+  exit 0
+}
+
+spec_read
 set dsfile [expr {[llength $argv] == 2 ? [lindex $argv 1] : "blocks/$block/datasheet.md"}]
 set res build/results/$block
 proc figs {view bench corner} {
@@ -115,28 +157,10 @@ if {[llength [cols decision]]} {
   }
   lappend out ""
   # the waveforms a designer looks at: both outputs, 1 mV and 1 uV, tt, each view
-  set waves {}
-  foreach vw {sch pex} {
-    foreach k {0 2} lbl {"1 mV" "1 uV"} {
-      set f build/$block/sim/$vw/decision_tt/wave_$k
-      if {[file exists $f]} { lappend waves [list $f "$vw $lbl"] }
-    }
-  }
-  if {[llength $waves] && ![catch {exec which gnuplot}]} {
-    set png [file join [file dirname $dsfile] decision.png]
-    set gp "set terminal pngcairo size 900,420 font ',10'\nset output '$png'\nset xlabel 'time after the clk edge (ns)'\nset ylabel 'V'\n"
-    append gp "set title 'Decisions at tt: outp (winner, solid) and outn (loser, dashed), 20 fF each'\nset grid\nset key outside right\nset xrange \[-0.2:3\]\n"
-    set pl {}; set i 1
-    foreach w $waves {
-      lassign $w f lbl
-      lappend pl "'$f' u ((\$1-1.025e-9)*1e9):2 w l lc $i lw 2 t '$lbl outp'" "'$f' u ((\$1-1.025e-9)*1e9):4 w l lc $i dt 2 t '$lbl outn'"
-      incr i
-    }
-    append gp "plot [join $pl {, }]\n"
-    if {![catch {exec gnuplot << $gp} err]} {
-      lappend out "!\[decision waveforms\](decision.png)" ""
-    } else { puts "datasheet: no decision plot ($err)" }
-  }
+  lassign [decision_plot build/$block/sim [file join [file dirname $dsfile] decision.png]] st why
+  if {$st eq "drawn"} {
+    lappend out "!\[decision waveforms\](decision.png)" ""
+  } elseif {$st eq "failed"} { puts "datasheet: no decision plot ($why)" }
 }
 # energy: the comparator's supply and the clock driver's
 if {[llength [cols energy]]} {

@@ -6,6 +6,7 @@
 # Run folder build/BLOCK/pex, emptied first: BLOCK_c.spice (devices and parasitic C) and
 # BLOCK_rc.spice (the same with resistor networks), each a .subckt BLOCK with the schematic's
 # ports; c/ and rc/ hold Magic's extraction files, extract_c.log and extract_rc.log its logs.
+# The C elements of each netlist are written in one order (canon_caps): one layout, one netlist.
 # Smoke test: where the block has a bench named smoke (blocks/BLOCK/bench/tb_smoke.sch), flow/sim.tcl
 # runs it at tt on each extraction (view pexc for C, pex for RC); its figures
 # (build/results/BLOCK/VIEW/smoke_tt.fig) must hold "smoke 1", the block deciding correctly.
@@ -34,6 +35,30 @@ if {[catch {netlist::block $block lvs $out $sizing} schs]} { puts $schs; fail "s
 set sch [header $schs]
 if {$sch eq ""} { fail "schematic netlist" }
 
+# One layout, one netlist, byte for byte. Magic writes the coupling capacitors (in its .ext and in
+# the netlist) in an order that follows memory addresses: it moves from run to run under
+# address-space randomisation and stays put under setarch -R. The same layout came out with the
+# same C elements in another order, numbered otherwise; ngspice adds them into its matrix in
+# netlist order, so two extractions of one layout gave waveforms that differed in their last
+# digits (up to 0.8 uV in tb_decision), and the datasheet's decision plot drawn from them by a few
+# bytes. Here the C elements are put in one order (sorted by nodes and value, as one group where
+# the first one stood) and numbered afresh; nothing else in the netlist moves.
+proc canon_caps {net} {
+    set rest {}; set caps {}; set at -1
+    foreach l [split [step::read $net] \n] {
+        if {[regexp {^[Cc]\d+ (.*)$} $l -> body]} {
+            if {$at < 0} { set at [llength $rest] }
+            lappend caps $body
+        } else {
+            lappend rest $l
+        }
+    }
+    if {$at < 0} return
+    set i 0
+    set sorted [lmap body [lsort $caps] { set c "C$i $body"; incr i; set c }]
+    set fh [open $net w]; puts -nonewline $fh [join [linsert $rest $at {*}$sorted] \n]; close $fh
+}
+
 # ngspice (the smoke test) on one core
 set env(OMP_NUM_THREADS) 1
 set rc 0
@@ -44,6 +69,7 @@ foreach mode {c rc} {
         [dict create AVESAR_LAYDIR $lay AVESAR_CELL $block AVESAR_OUT $out/$mode AVESAR_MODE $mode]
     set net $out/${block}_$mode.spice
     if {[catch {file rename $out/$mode/${block}_$mode.spice $net}]} { fail "$mode extraction, see $out/extract_$mode.log" }
+    canon_caps $net
     set hdr [header $net]
     if {$hdr ne $sch} { fail "$mode ports: '$hdr' vs schematic '$sch'" }
     set text [step::read $net]

@@ -1,7 +1,10 @@
 # Pelgrom and Croon plots of the mismatch study (gnuplot, from Debian's gnuplot-nox).
-#   gnuplot -e "dir='build/mismatch'" blocks/mismatch/plots.gp  -> dir/pelgrom.png, dir/croon.png
-# Reads the plot_*.dat / plot_*_fit.gp files that fit.py writes.
+#   gnuplot -d -e "dir='build/mismatch'" blocks/mismatch/plots.gp  -> dir/pelgrom.png, dir/croon.png
+#   gnuplot -d -e "dir='DATA'; out='OUT'" blocks/mismatch/plots.gp  -> OUT/pelgrom.png, OUT/croon.png
+# Reads the plot_*.dat / plot_*_fit.gp files that fit.py writes in dir; writes the plots in out
+# (default dir). blocks/mismatch/run.tcl runs it (-plotdata DIR: this step alone).
 if (!exists("dir")) dir = "build/mismatch"
+if (!exists("out")) out = dir
 decks = "combined ngspice"
 f(d, t) = sprintf("%s/plot_%s_%s.dat", dir, d, t)
 do for [d in decks] {
@@ -10,7 +13,7 @@ do for [d in decks] {
   load sprintf("%s/plot_%s_mim_fit.gp", dir, d)
 }
 set terminal pngcairo size 1200,400 font ",9"
-set output dir."/pelgrom.png"
+set output out."/pelgrom.png"
 set multiplot layout 1,3 title "Pelgrom plots, pair sigma against 1/sqrt(WL): points ± 1 sigma statistical error; lines: plain fit, dashed: with constant term"
 set key top left
 set grid
@@ -46,7 +49,7 @@ plot f("combined","mim") u 1:2:3 w yerr pt 7 lc rgb "#1f5fbf" t "combined", \
      f("ngspice","mim") every ::6::6 u 1:2 w p pt 6 ps 2 lc rgb "black" notitle
 unset multiplot
 
-set output dir."/croon.png"
+set output out."/croon.png"
 set multiplot layout 1,2 title "Croon: predicted / simulated sigma(dId/Id) - 1 over gm/Id; band: ± 2 sigma statistical error (the check, linear regime)"
 unset logscale
 set xtics auto

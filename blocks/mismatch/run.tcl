@@ -7,12 +7,27 @@
 # Each deck's runs are split over -jobs ngspice processes; the decks run one after the other.
 # Writes OUT/DECK/job*/ (data), OUT/fit.tcl (combined: the deck the flow simulates),
 # OUT/fit_ngspice.tcl, OUT/report.md and the plots OUT/*.png.
+#   tclsh blocks/mismatch/run.tcl -plotdata DIR -out OUT
+# The plot step alone: OUT/pelgrom.png and OUT/croon.png from the plot data fit.py wrote in DIR
+# (plot_*.dat, plot_*_fit.gp); no simulation, no fit, no kit (tests/plots_repro.tcl).
 set here [file dirname [file normalize [info script]]]
 source $here/pairs.tcl
-array set opt {-seed0 1000 -runs 40 -out build/mismatch -jobs 2 -decks {combined ngspice}}
+array set opt {-seed0 1000 -runs 40 -out build/mismatch -jobs 2 -decks {combined ngspice} -plotdata ""}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "unknown option $k"; exit 2 }
     set opt($k) $v
+}
+# the Pelgrom and Croon plots (gnuplot, installed by flow/deps.tcl): plots.gp reads DATA, writes OUT.
+# -d: no gnuplot init file (~/.gnuplot, a system gnuplotrc) reaches the plots.
+proc plots {data out} {
+    exec gnuplot -d -e "dir='$data'; out='$out'" $::here/plots.gp 2>@ stderr
+}
+if {$opt(-plotdata) ne ""} {
+    set out [file normalize $opt(-out)]
+    file mkdir $out
+    if {[catch {plots [file normalize $opt(-plotdata)] $out} err]} { puts stderr "mismatch: plots failed: $err"; exit 1 }
+    puts "mismatch: plots $out/pelgrom.png $out/croon.png"
+    exit 0
 }
 if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { puts stderr "-jobs must be >= 1"; exit 2 }
 if {![string is integer -strict $opt(-runs)] || $opt(-runs) < 2} { puts stderr "-runs must be >= 2"; exit 2 }
@@ -44,8 +59,7 @@ if {[catch {exec $py $here/fit.py $out {*}$opt(-decks) >@ stdout 2>@ stderr} err
     puts stderr "mismatch: fit failed: $err"
     exit 1
 }
-# the Pelgrom and Croon plots (gnuplot, installed by flow/deps.tcl)
-if {[catch {exec gnuplot -e "dir='$out'" $here/plots.gp 2>@ stderr} err]} {
+if {[catch {plots $out $out} err]} {
     puts stderr "mismatch: plots failed: $err"
     exit 1
 }
