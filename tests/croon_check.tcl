@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
-# The Croon check of blocks/mismatch/fit.py (seed 000 eq. 7/8), held against a Tcl evaluation of the
-# same equation: a measured point passes, the same point with a wrong rho fails, and the tolerance
-# (twice the statistical error of a sigma from n runs) has a case just inside and just past it on
-# each side. A check that cannot fail is a defect.
+# The Croon check of blocks/mismatch/fit.py (eq. 7 and the improved eq. 8 of Rahhal et al., "A
+# comparative mismatch study of the 20 nm Gate-Last and 28 nm Gate-First bulk CMOS technologies",
+# Solid-State Electronics 2015, sec. 3.3), held against a Tcl evaluation of the same equation: a
+# measured point passes, the same point with a wrong rho fails, and the tolerance (twice the
+# statistical error of a sigma from n runs) has a case just inside and just past it on each side.
+# A check that cannot fail is a defect.
 set py [expr {[file executable /opt/eda/bin/python3] ? "/opt/eda/bin/python3" : "python3"}]
 set fh [open tests/cases/croon_point.txt]
 foreach line [split [read $fh] \n] { if {[string index $line 0] ni {# ""}} { set pt $line } }

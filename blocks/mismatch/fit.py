@@ -9,6 +9,12 @@ usage: fit.py OUTDIR DECK [DECK ...]
        fit.py --croon-check SIM SVT SB RHO GMID GDRSD N
          the Croon check of one point (sigma(dId/Id) % simulated, sigma(dVt) mV, sigma(dbeta/beta) %,
          rho, gm/Id 1/V, Gd*Rsd, runs); exit 1 when it fails. Used by the tests.
+
+References, cited below by title and section:
+  the 20/28 nm mismatch study: L. Rahhal et al., "A comparative mismatch study of the 20 nm
+    Gate-Last and 28 nm Gate-First bulk CMOS technologies", Solid-State Electronics 2015;
+  the LHC design-aspects paper: G. Anelli et al., "Radiation Tolerant VLSI Circuits in Standard
+    Deep Submicron CMOS Technologies for the LHC Experiments: Practical Design Aspects".
 """
 import glob
 import os
@@ -16,7 +22,7 @@ import sys
 
 import numpy as np
 
-VG_LIN = 0.9                         # |VG| of the paper's linear-regime point (seed 000 sec. 3.3)
+VG_LIN = 0.9                         # |VG| of the 20/28 nm mismatch study's linear point (sec. 3.3)
 VG_SAT = [0.6, 0.75, 0.9, 1.2, 1.8]  # pair at CM 0.9 V sits near 0.75-0.9 V; the latch sees up to 1.8 V
 
 
@@ -30,7 +36,7 @@ def stat_err(n):
     return 1 / np.sqrt(2 * (n - 1))
 
 
-# ---- Croon (seed 000, eq. 7 and the improved eq. 8 after Fig. 6) --------------------------------
+# ---- Croon (the 20/28 nm mismatch study, sec. 3.3: eq. 7 and the improved eq. 8) --------------
 def croon(svt, sb, rho, gmid, gdrsd=0.0):
     """sigma(dId/Id) in %, from sigma(dVt) mV, sigma(dbeta/beta) %, their correlation rho and gm/Id.
     sigma^2 = (gm/Id)^2 s_vt^2 + (1 - Gd Rsd)^2 s_b^2 - 2 (gm/Id)(1 - Gd Rsd) rho s_vt s_b
@@ -51,7 +57,8 @@ def croon_check(sim, svt, sb, rho, gmid, gdrsd, n):
 
 # ---- extraction -----------------------------------------------------------------------------------
 def maxgm(vg, i, vds):
-    """Max-gm extrapolation (seed 000 sec. 3.1): Vt, beta of one linear-region curve."""
+    """Max-gm extrapolation (the maximum slope method of the 20/28 nm mismatch study, sec. 3.1):
+    Vt, beta of one linear-region curve."""
     gm = np.gradient(i, vg)
     k = int(np.clip(np.argmax(gm), 1, len(vg) - 2))
     # parabola through the three points round the peak, so Vt is not quantised to the grid
@@ -89,8 +96,8 @@ def fit_pelgrom(x, s):
 
 
 def fit_const(x, s):
-    """sigma^2 = (A x)^2 + s0^2 (seed 001 eq. 4/5), weighted so each point counts
-    by its relative error rather than by its size."""
+    """sigma^2 = (A x)^2 + s0^2 (the LHC design-aspects paper, sec. III.D "ELT's Matching",
+    eq. 4 and 5), weighted so each point counts by its relative error rather than by its size."""
     m = np.column_stack([x * x, np.ones_like(x)]) / (s * s)[:, None]
     (a2, c2), *_ = np.linalg.lstsq(m, np.ones_like(x), rcond=None)
     if c2 < 0:  # no floor in the data: fall back to the pure law, same weighting
@@ -103,8 +110,8 @@ def fit_const(x, s):
 def fit_per_length(p):
     """A_VT per gate length from the W >= 1 um points, each weighted by its relative
     error. The kit's nfet model scales Vt mismatch up at short L and narrow W
-    (pocket implants, cf. seed 000 sec. 3), which one A over all L cannot hold;
-    sizing never uses sub-micron widths, so those points stay out."""
+    (pocket implants, cf. the 20/28 nm mismatch study, sec. 2 and 3), which one A over all L
+    cannot hold; sizing never uses sub-micron widths, so those points stay out."""
     out = {}
     for l in sorted(set(p[:, 1])):
         q = p[(p[:, 1] == l) & (p[:, 0] >= 1)]
@@ -357,7 +364,9 @@ def write_report(out, Rs):
          "The sizes chosen from these fits, and what each deck predicts for them: [sizing.md](sizing.md).", "",
          "![Pelgrom plot](pelgrom.png)", "", "![Croon plot](croon.png)", "",
          "## Pelgrom fits, decks side by side", "",
-         "Plain: sigma = A/sqrt(WL). Constant term (seed 001 eq. 4/5): sigma^2 = A^2/(WL) + s0^2, "
+         "Plain: sigma = A/sqrt(WL). Constant term (Anelli et al., \"Radiation Tolerant VLSI Circuits in "
+         "Standard Deep Submicron CMOS Technologies for the LHC Experiments: Practical Design Aspects\", "
+         "sec. III.D \"ELT's Matching\", eq. 4 and 5): sigma^2 = A^2/(WL) + s0^2, "
          "weighted by relative error. rms: relative misfit over the points.", "",
          "| type | deck | A_VT mV.um | rms | A_VT (const) mV.um | s0 mV | rms | A_beta %.um | rms | A_beta (const) %.um | s0 % | rms |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -411,8 +420,10 @@ def write_report(out, Rs):
             " | ".join(pm(x["s"], R["stat"]) for x, R in zip(q, Rs)),
             " | ".join("%.3f" % (R["mim"]["fit"]["ac"] / np.sqrt(p["w"] * p["l"])) for R in Rs)))
     # Croon
-    L += ["", "## Croon check (seed 000 sec. 3.3)", "",
-          "Eq. 7: sigma^2(dId/Id) = sigma^2(dbeta/beta) + (gm/Id)^2 sigma^2(dVt) - 2 (gm/Id) rho sigma(dVt) "
+    L += ["", "## Croon check", "",
+          "The two models of Rahhal et al., \"A comparative mismatch study of the 20 nm Gate-Last and 28 nm "
+          "Gate-First bulk CMOS technologies\" (Solid-State Electronics 2015), sec. 3.3. Eq. 7 (Croon's "
+          "model): sigma^2(dId/Id) = sigma^2(dbeta/beta) + (gm/Id)^2 sigma^2(dVt) - 2 (gm/Id) rho sigma(dVt) "
           "sigma(dbeta/beta); eq. 8 (improved) puts (1 - Gd Rsd) on the beta terms. sigma(dVt), "
           "sigma(dbeta/beta) and rho = corr(dVt, dbeta/beta) come from the max-gm extraction of the same runs; "
           "gm/Id and Gd = Id/Vd from the mean device. Rsd = r/W, with r from the Y-function: "
@@ -450,7 +461,8 @@ def write_report(out, Rs):
           "; each failure names its missing term above" if nfail else ""), ""]
     L += ["### Saturation (|VD| = %g V) over the comparator's gate drives" % d0["vsat"], "",
           "Pair at CM 0.9 V: |VGS| 0.75-0.9 V; latch: up to 1.8 V. Eq. 7 with gm/Id of the saturated mean "
-          "device (reported, not gated: the paper's model is for the linear regime).", "",
+          "device (reported, not gated: the 20/28 nm mismatch study, sec. 3.3, tests the model in the linear "
+          "regime only).", "",
           "| deck | type | W | L | " + " | ".join("VG %g: sim / eq.7 / exact %%" % v for v in VG_SAT) + " |",
           "|---|---|---|---|" + "---|" * len(VG_SAT)]
     for R in Rs:

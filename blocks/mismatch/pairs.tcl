@@ -14,7 +14,10 @@ namespace eval pairs {
     # thin shape (same area as a 6.3 um square, 1.75x its perimeter) that shows a perimeter term.
     variable caps  {{2 2} {4 4} {7 7} {10 10} {20 20} {30 30} {2 20}}
     variable vdd 1.8
-    variable vlin 0.05   ;# |Vds| of the linear region (seed 000: |VD| = 50 mV, |VG| = 0.9 V)
+    # |Vds| of the linear region: |VD| = 50 mV at |VG| = 0.9 V, as in Rahhal et al., "A comparative
+    # mismatch study of the 20 nm Gate-Last and 28 nm Gate-First bulk CMOS technologies"
+    # (Solid-State Electronics 2015), sec. 2 and 3.3
+    variable vlin 0.05
     variable vsat 0.9    ;# |Vds| of the saturation sweep
     # Linear sweep: 5 mV steps resolve the gm peak; a parabola refines it in fit.py.
     variable linsweep {0.2 1.5 0.005}

@@ -152,7 +152,7 @@ within comp_tdec, or a glitch past comp_glitch; "none" in a tdec column: no reso
 | pex | fs | 0.66 | 8.97 | 0.65 | 10.52 | 1.8 (end) | 0.89 | - | - |
 
 ## Mismatch fits the sizing used (full study: blocks/mismatch/report.md)
-Plain: sigma = A/sqrt(WL). Constant term (seed 001 eq. 4/5): sigma^2 = A^2/(WL) + s0^2, weighted by relative error. rms: relative misfit over the points.
+Plain: sigma = A/sqrt(WL). Constant term (Anelli et al., "Radiation Tolerant VLSI Circuits in Standard Deep Submicron CMOS Technologies for the LHC Experiments: Practical Design Aspects", sec. III.D "ELT's Matching", eq. 4 and 5): sigma^2 = A^2/(WL) + s0^2, weighted by relative error. rms: relative misfit over the points.
 
 | type | deck | A_VT mV.um | rms | A_VT (const) mV.um | s0 mV | rms | A_beta %.um | rms | A_beta (const) %.um | s0 % | rms |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -12,7 +12,7 @@ The sizes chosen from these fits, and what each deck predicts for them: [sizing.
 
 ## Pelgrom fits, decks side by side
 
-Plain: sigma = A/sqrt(WL). Constant term (seed 001 eq. 4/5): sigma^2 = A^2/(WL) + s0^2, weighted by relative error. rms: relative misfit over the points.
+Plain: sigma = A/sqrt(WL). Constant term (Anelli et al., "Radiation Tolerant VLSI Circuits in Standard Deep Submicron CMOS Technologies for the LHC Experiments: Practical Design Aspects", sec. III.D "ELT's Matching", eq. 4 and 5): sigma^2 = A^2/(WL) + s0^2, weighted by relative error. rms: relative misfit over the points.
 
 | type | deck | A_VT mV.um | rms | A_VT (const) mV.um | s0 mV | rms | A_beta %.um | rms | A_beta (const) %.um | s0 % | rms |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -76,9 +76,9 @@ Pair sigma(dC/C) against area. Area only: sigma = A_C/sqrt(WL) (relative weighti
 | 30 | 30 | 900 | 1818.04 | 1819.89 | 0.021 ± 0.0015 | 0.151 ± 0.011 | 0.021 | 0.134 |
 | 2 | 20 | 40 | 86.64 | 87.26 | 0.102 ± 0.0072 | 0.604 ± 0.043 | 0.101 | 0.636 |
 
-## Croon check (seed 000 sec. 3.3)
+## Croon check
 
-Eq. 7: sigma^2(dId/Id) = sigma^2(dbeta/beta) + (gm/Id)^2 sigma^2(dVt) - 2 (gm/Id) rho sigma(dVt) sigma(dbeta/beta); eq. 8 (improved) puts (1 - Gd Rsd) on the beta terms. sigma(dVt), sigma(dbeta/beta) and rho = corr(dVt, dbeta/beta) come from the max-gm extraction of the same runs; gm/Id and Gd = Id/Vd from the mean device. Rsd = r/W, with r from the Y-function: theta_eff = theta0 + beta0 Rsd, fitted over the geometries of each type and deck against beta0/W.
+The two models of Rahhal et al., "A comparative mismatch study of the 20 nm Gate-Last and 28 nm Gate-First bulk CMOS technologies" (Solid-State Electronics 2015), sec. 3.3. Eq. 7 (Croon's model): sigma^2(dId/Id) = sigma^2(dbeta/beta) + (gm/Id)^2 sigma^2(dVt) - 2 (gm/Id) rho sigma(dVt) sigma(dbeta/beta); eq. 8 (improved) puts (1 - Gd Rsd) on the beta terms. sigma(dVt), sigma(dbeta/beta) and rho = corr(dVt, dbeta/beta) come from the max-gm extraction of the same runs; gm/Id and Gd = Id/Vd from the mean device. Rsd = r/W, with r from the Y-function: theta_eff = theta0 + beta0 Rsd, fitted over the geometries of each type and deck against beta0/W.
 
 - nfet, combined: r = Rsd*W = 234 ohm.um, theta0 = 0.140 1/V; rho from -1.00 to -0.99 (|rho| >= 0.98 everywhere: this deck draws one random variable per device, so the max-gm beta moves only with Vt)
 - pfet, combined: r = Rsd*W = 315 ohm.um, theta0 = 0.055 1/V; rho from -1.00 to +1.00 (|rho| >= 0.98 everywhere: this deck draws one random variable per device, so the max-gm beta moves only with Vt)
@@ -144,7 +144,7 @@ The check passes where the improved model's |error| is within twice the one-sigm
 
 ### Saturation (|VD| = 0.9 V) over the comparator's gate drives
 
-Pair at CM 0.9 V: |VGS| 0.75-0.9 V; latch: up to 1.8 V. Eq. 7 with gm/Id of the saturated mean device (reported, not gated: the paper's model is for the linear regime).
+Pair at CM 0.9 V: |VGS| 0.75-0.9 V; latch: up to 1.8 V. Eq. 7 with gm/Id of the saturated mean device (reported, not gated: the 20/28 nm mismatch study, sec. 3.3, tests the model in the linear regime only).
 
 | deck | type | W | L | VG 0.6: sim / eq.7 / exact % | VG 0.75: sim / eq.7 / exact % | VG 0.9: sim / eq.7 / exact % | VG 1.2: sim / eq.7 / exact % | VG 1.8: sim / eq.7 / exact % |
 |---|---|---|---|---|---|---|---|---|
