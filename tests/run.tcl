@@ -91,6 +91,9 @@ t pairrule_cases "tclsh tests/pairrule_cases.tcl" 1
 t layout_variants "tclsh tests/layout_variants.tcl 4 12 6" 1
 t pex       "$M pex" 1
 t postsim   "$M postsim" 0
+# every committed plot drawn twice from the same inputs (the second under an empty HOME) byte for byte,
+# first tried on a planted change of one input value
+t plots_repro "tclsh tests/plots_repro.tcl" 1
 # the sizing's offset prediction against the transistor-level Monte Carlo, on both decks
 t offset_prediction "tclsh tests/offset_prediction.tcl" 1
 # the offset figure against another method: a slow ramp of decisions against the bisection, seeds 1..3

@@ -34,7 +34,7 @@ file delete -force $out/comparator.mag   ;# always draw from scratch
 load comparator -force
 cellname filepath comparator $out
 
-# --- geometry helpers (um in, 5 nm internal grid out) ---------------------------------
+# --- geometry procedures (um in, 5 nm internal grid out) ---------------------------------
 set T {0 0 1 1}
 proc u {x} { return [format %.3fum [expr {round($x * 200.0)/200.0}]] }
 proc R {layer x1 y1 x2 y2} {

@@ -21,6 +21,14 @@ post-layout simulation, prints the spec table with the UNMET list and writes
 just-inside cases and the independent comparisons, and then plants faults that the spec, DRC and
 LVS checks must catch.
 
+`make` reproduces what is committed byte for byte: the reports, the sizing, the datasheet and every
+plot. The plots are drawn by gnuplot with no init files (`gnuplot -d`), and the extraction writes its
+C elements in one order (`flow/pex.tcl`: Magic writes them in an order that follows memory addresses,
+which moves the post-layout waveforms in their last digits). Each plot step also runs alone on given
+inputs (`tclsh flow/datasheet.tcl BLOCK -plot DIR`, `tclsh blocks/mismatch/run.tcl -plotdata DIR -out
+OUT`); `tests/plots_repro.tcl` draws every plot twice, the second time under an empty HOME, and
+compares the bytes.
+
 Both commands first run `flow/deps.tcl`, which checks the tools, installs numpy from PyPI and
 gnuplot (`gnuplot-nox`, Debian's package: the mismatch plots) if they are missing. The project
 relies on what the `chip` machine carries: the sky130A kit in `$PDK_ROOT` (default /opt/pdk),
