@@ -35,30 +35,30 @@ tt = tt 27 C 1.80 V; ss = ss 125 C 1.62 V; ff = ff -40 C 1.98 V; sf = sf 27 C 1.
 
 Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean), n runs.
 
-| row | limit | view | tt | ss | ff | sf | fs | tt-ngspice | worst | margin | brief |
+| row | limit | view | tt | ss | ff | sf | fs | tt-ngspice | worst | margin | origin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| comp_offset | σ <= 3.0 mV | sch | 1.69 (0.27) n=100 | 1.79 (0.29) n=100 | 1.67 (0.26) n=100 | - | - | 1.87 (0.16) n=100 | 1.87 | +1.13 | sigma <= 3 mV over 40 runs |
-| comp_offset | σ <= 3.0 mV | pex | 1.69 (-0.09) n=100 | 1.84 (-0.12) n=100 | 1.63 (-0.063) n=100 | - | - | 1.57 (0.087) n=100 | 1.84 | +1.16 | sigma <= 3 mV over 40 runs |
-| comp_unresolved | <= 0 reads | sch | 0 | 0 | 0 | - | - | 0 | 0 | +0 | - (derived: offset reads resolved) |
-| comp_unresolved | <= 0 reads | pex | 0 | 0 | 0 | - | - | 0 | 0 | +0 | - (derived: offset reads resolved) |
-| comp_tdec | <= 10 ns | sch | 0.916 | 1.17 | 0.732 | 0.888 | 0.98 | - | 1.17 | +8.83 | - (derived: 16 clocks/conv at 1 MS/s) |
-| comp_tdec | <= 10 ns | pex | 1.23 | 1.54 | 1.01 | 1.19 | 1.32 | - | 1.54 | +8.46 | - (derived: 16 clocks/conv at 1 MS/s) |
-| comp_glitch | <= 0.45 V | sch | 0.0137 | 0.0127 | 0.0137 | 0.0122 | 0.0146 | - | 0.0146 | +0.435 | - (derived: logic threshold avdd/2) |
-| comp_glitch | <= 0.45 V | pex | 0.0139 | 0.0127 | 0.0142 | 0.0123 | 0.0148 | - | 0.0148 | +0.435 | - (derived: logic threshold avdd/2) |
-| comp_energy | <= 1.0 pJ | sch | 0.515 | 0.457 | 0.592 | 0.512 | 0.517 | - | 0.592 | +0.408 | - (derived: 16 % of 100 uW) |
-| comp_energy | <= 1.0 pJ | pex | 0.691 | 0.605 | 0.803 | 0.689 | 0.693 | - | 0.803 | +0.197 | - (derived: 16 % of 100 uW) |
-| comp_vcm_min | <= 0.7 V | sch | 0.61 | 0.57 | 0.64 | 0.58 | 0.64 | - | 0.64 | +0.06 | - (derived: Vcm-based switching) |
-| comp_vcm_min | <= 0.7 V | pex | 0.63 | 0.59 | 0.66 | 0.6 | 0.66 | - | 0.66 | +0.04 | - (derived: Vcm-based switching) |
-| comp_vcm_max | >= 1.1 V | sch | 1.8 (end) | 1.62 (end) | 1.98 (end) | 1.8 (end) | 1.8 (end) | - | 1.62 | +0.52 | - (derived: Vcm-based switching) |
-| comp_vcm_max | >= 1.1 V | pex | 1.8 (end) | 1.62 (end) | 1.98 (end) | 1.8 (end) | 1.8 (end) | - | 1.62 | +0.52 | - (derived: Vcm-based switching) |
-| comp_noise | <= 0.74 mV | sch | 0.448 | 0.551 | 0.318 | - | - | - | 0.551 | +0.189 | - (derived: 1/4 of the noise at 56 dB) |
-| comp_noise | <= 0.74 mV | pex | 0.294 | 0.428 | 0.247 | - | - | - | 0.428 | +0.312 | - (derived: 1/4 of the noise at 56 dB) |
-| comp_kickback | <= 0.88 mV | sch | 0.344 | 0.392 | 0.285 | - | - | - | 0.392 | +0.488 | - (derived: 1/4 LSB of INL) |
-| comp_kickback | <= 0.88 mV | pex | 0.401 | 0.453 | 0.337 | - | - | - | 0.453 | +0.427 | - (derived: 1/4 LSB of INL) |
-| comp_memory | <= 0.35 mV | sch | 0.0195 | 0.0195 | 0.0195 | - | - | - | 0.0195 | +0.33 | - (derived: 0.1 LSB of DNL) |
-| comp_memory | <= 0.35 mV | pex | 0 | 0 | 0 | - | - | - | 0 | +0.35 | - (derived: 0.1 LSB of DNL) |
-| comp_treset | <= 10 ns | sch | 1 | 1.4 | 0.9 | - | - | - | 1.4 | +8.6 | - (derived: 1/3 of the reset half-bit) |
-| comp_treset | <= 10 ns | pex | 1.4 | 1.9 | 1.2 | - | - | - | 1.9 | +8.1 | - (derived: 1/3 of the reset half-bit) |
+| comp_offset | σ <= 3.0 mV | sch | 1.69 (0.27) n=100 | 1.79 (0.29) n=100 | 1.67 (0.26) n=100 | - | - | 1.87 (0.16) n=100 | 1.87 | +1.13 | request: comparator offset sigma <= 3 mV over 40 fixed-seed runs |
+| comp_offset | σ <= 3.0 mV | pex | 1.69 (-0.09) n=100 | 1.84 (-0.12) n=100 | 1.63 (-0.063) n=100 | - | - | 1.57 (0.087) n=100 | 1.84 | +1.16 | request: comparator offset sigma <= 3 mV over 40 fixed-seed runs |
+| comp_unresolved | <= 0 reads | sch | 0 | 0 | 0 | - | - | 0 | 0 | +0 | derived: offset reads resolved |
+| comp_unresolved | <= 0 reads | pex | 0 | 0 | 0 | - | - | 0 | 0 | +0 | derived: offset reads resolved |
+| comp_tdec | <= 10 ns | sch | 0.916 | 1.17 | 0.732 | 0.888 | 0.98 | - | 1.17 | +8.83 | derived: 16 clocks/conv at 1 MS/s |
+| comp_tdec | <= 10 ns | pex | 1.23 | 1.54 | 1.01 | 1.19 | 1.32 | - | 1.54 | +8.46 | derived: 16 clocks/conv at 1 MS/s |
+| comp_glitch | <= 0.45 V | sch | 0.0137 | 0.0127 | 0.0137 | 0.0122 | 0.0146 | - | 0.0146 | +0.435 | derived: logic threshold avdd/2 |
+| comp_glitch | <= 0.45 V | pex | 0.0139 | 0.0127 | 0.0142 | 0.0123 | 0.0148 | - | 0.0148 | +0.435 | derived: logic threshold avdd/2 |
+| comp_energy | <= 1.0 pJ | sch | 0.515 | 0.457 | 0.592 | 0.512 | 0.517 | - | 0.592 | +0.408 | derived: 16 % of 100 uW |
+| comp_energy | <= 1.0 pJ | pex | 0.691 | 0.605 | 0.803 | 0.689 | 0.693 | - | 0.803 | +0.197 | derived: 16 % of 100 uW |
+| comp_vcm_min | <= 0.7 V | sch | 0.61 | 0.57 | 0.64 | 0.58 | 0.64 | - | 0.64 | +0.06 | derived: Vcm-based switching |
+| comp_vcm_min | <= 0.7 V | pex | 0.63 | 0.59 | 0.66 | 0.6 | 0.66 | - | 0.66 | +0.04 | derived: Vcm-based switching |
+| comp_vcm_max | >= 1.1 V | sch | 1.8 (end) | 1.62 (end) | 1.98 (end) | 1.8 (end) | 1.8 (end) | - | 1.62 | +0.52 | derived: Vcm-based switching |
+| comp_vcm_max | >= 1.1 V | pex | 1.8 (end) | 1.62 (end) | 1.98 (end) | 1.8 (end) | 1.8 (end) | - | 1.62 | +0.52 | derived: Vcm-based switching |
+| comp_noise | <= 0.74 mV | sch | 0.448 | 0.551 | 0.318 | - | - | - | 0.551 | +0.189 | derived: 1/4 of the noise at 56 dB |
+| comp_noise | <= 0.74 mV | pex | 0.294 | 0.428 | 0.247 | - | - | - | 0.428 | +0.312 | derived: 1/4 of the noise at 56 dB |
+| comp_kickback | <= 0.88 mV | sch | 0.344 | 0.392 | 0.285 | - | - | - | 0.392 | +0.488 | derived: 1/4 LSB of INL |
+| comp_kickback | <= 0.88 mV | pex | 0.401 | 0.453 | 0.337 | - | - | - | 0.453 | +0.427 | derived: 1/4 LSB of INL |
+| comp_memory | <= 0.35 mV | sch | 0.0195 | 0.0195 | 0.0195 | - | - | - | 0.0195 | +0.33 | derived: 0.1 LSB of DNL |
+| comp_memory | <= 0.35 mV | pex | 0 | 0 | 0 | - | - | - | 0 | +0.35 | derived: 0.1 LSB of DNL |
+| comp_treset | <= 10 ns | sch | 1 | 1.4 | 0.9 | - | - | - | 1.4 | +8.6 | derived: 1/3 of the reset half-bit |
+| comp_treset | <= 10 ns | pex | 1.4 | 1.9 | 1.2 | - | - | - | 1.9 | +8.1 | derived: 1/3 of the reset half-bit |
 
 ## Offset, sch, tt: 100 runs, mean 0.27 mV, sigma 1.69 mV
 
