@@ -48,13 +48,9 @@ proc spec_n {id} {
 }
 
 # ---- Evidence: verdict files the flow writes (build/verdicts/BLOCK/STEP, build/verdicts/tests/NAME).
-# The first word of the file is pass or fail; the rest says what was judged. AVESAR_VERDICTS (env)
-# moves the folder (the checker's own cases use their own).
-proc verdict_dir {} {
-  if {[info exists ::env(AVESAR_VERDICTS)] && $::env(AVESAR_VERDICTS) ne ""} { return $::env(AVESAR_VERDICTS) }
-  file join [file dirname [file dirname [file normalize [info script]]]] build verdicts
-}
-set ::verdict_root [verdict_dir]
+# The first word of the file is pass or fail; the rest says what was judged. (flow/check.tcl reads
+# another folder with -verdicts: the checker's own cases.)
+set ::verdict_root [file join [file dirname [file dirname [file normalize [info script]]]] build verdicts]
 proc verdict_write {path ok detail} {
   set f [file join $::verdict_root $path]
   file mkdir [file dirname $f]

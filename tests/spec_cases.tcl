@@ -18,6 +18,7 @@
 #   tclsh tests/spec_cases.tcl        (exit 0 = every verdict as expected)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source flow/spec.tcl
 set C tests/cases/spec
 set B build/tests/spec_cases
 file delete -force $B; file mkdir $B
@@ -99,11 +100,12 @@ set one {
     sigma_one  {pex tt}  3.001     sigma_at   {}  3
     runs_one   {pex ff}  0.1013    runs_at    {}  0.1013
     points_one {sch ss}  57        points_at  {}  57
+    points_none {pex fs} 57
 }
 set plant {
     max_one {pex ss} max_at {pex ss} min_one {sch ff} min_at {sch ff} absp_one {pex sf} absp_at {pex sf}
     absn_one {sch fs} absn_at {sch fs} sigma_one {pex tt} sigma_at {pex tt} runs_one {pex ff} runs_at {pex ff}
-    points_one {sch ss} points_at {sch ss}
+    points_one {sch ss} points_at {sch ss} points_none {pex fs}
 }
 set corners_args [list -results $C/corners/results -blocks $C/corners/blocks -block caseblk]
 set fh [open $C/corners/corners.spec]; set spec_text [read $fh]; close $fh
@@ -146,6 +148,22 @@ foreach {id why} {d_missing "test:t_missing: no evidence" d_fail "test:t_fail: s
 lassign [chk -release -spec $C/deliv/deliv.spec -results $C/deliv/results -blocks $C/corners/blocks -verdicts $C/deliv/verdicts] got_rc out
 check [expr {$got_rc == 1 && [string match "*no release*" $out]}] "deliverables: release refused while they stand (exit $got_rc)"
 
+# the step verdict the check writes for one view of one block over all of its benches (build/verdicts/
+# BLOCK/sim or postsim): fail when a row of that view misses, pass when every row passes; none for a
+# check restricted to one corner
+foreach {rows want} {{max_one max_at} fail {max_at min_at} pass} {
+    set f $B/verdict_[lindex $rows 0].spec
+    set h [open $f w]
+    foreach l [split $spec_text \n] { foreach r $rows { if {[string match "\{$r *" $l]} { puts $h $l } } }
+    close $h
+    file delete -force $B/verdicts
+    chk -spec $f {*}$corners_args -view pex -bench walk -verdicts $B/verdicts
+    lassign [verdict_read $B/verdicts caseblk/postsim] st text
+    chk -spec $f {*}$corners_args -view sch -bench walk -corner tt -verdicts $B/verdicts
+    set none [expr {![file exists $B/verdicts/caseblk/sim]}]
+    check [expr {$st eq $want && $none}] "step verdict, rows [join $rows {, }]: caseblk/postsim says $st (expected $want); one corner alone writes none: [expr {$none ? "none" : "written"}]"
+}
+
 # ---- 4. out of reach and the release: case  exit with -release  exit without  what the output must hold
 set att {
     two          1 1 {*r_reach: not met at any corner or view*check: the UNMET list holds 1 entry not out of reach: no release*}
@@ -154,6 +172,9 @@ set att {
     no_analysis  1 1 {*r_reach: not met at any corner or view*no release*}
     malformed    2 2 {*r_reach.attempts line 4: want 'attempt N | what was tried | figure'*}
 }
+# a release is judged by a whole check only: the allowed case restricted to one block is refused
+lassign [chk -release -spec $C/attempts/three/case.spec -results $C/corners/results -blocks $C/corners/blocks -verdicts $C/deliv/verdicts -block caseblk] r out
+check [expr {$r == 1 && [string match "*judged by a whole check*" $out]}] "attempts three with -block caseblk: release exit $r (expected 1, refused)"
 foreach {c rc_rel rc_plain pat} $att {
     set args [list -spec $C/attempts/$c/case.spec -results $C/corners/results -blocks $C/corners/blocks -verdicts $C/deliv/verdicts]
     lassign [chk -release {*}$args] r1 out1

@@ -40,10 +40,13 @@ foreach view $views {
             set n [expr {$suffix eq "one" && $view eq "pex" && $c eq "ff" ? 39 : 40}]
             for {set i 0} {$i < $n} {incr i} { lappend lines "runs_$suffix [expr {$i % 2 ? -0.1 : 0.1}]" }
         }
-        # points: an FFT row over 128 points everywhere, 127 at sch ss (one)
+        # points: an FFT row over 128 points everywhere, 127 at sch ss (one); none: no count stated
+        # at pex fs alone
         foreach suffix {one at} {
             lappend lines "points_$suffix 57" "points_${suffix}_n [expr {$suffix eq "one" && $view eq "sch" && $c eq "ss" ? 127 : 128}]"
         }
+        lappend lines "points_none 57"
+        if {!($view eq "pex" && $c eq "fs")} { lappend lines "points_none_n 128" }
         # out of reach: a figure that misses everywhere (the attempts cases)
         lappend lines "reach 55"
         set fh [open results/caseblk/$view/walk_$c.fig w]; puts $fh [join $lines \n]; close $fh
