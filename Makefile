@@ -1,7 +1,7 @@
 # avesar: one flow for every block.
 #   make                       the main job: mismatch fits, sizing, comparator to sign-off, spec table, datasheet
-#   make test                  what CI runs (short counts, planted faults), ends with "N passed, N failed"
-#   make sim|layout|drc|lvs|pex|postsim|check BLOCK=comparator [BENCH=offset CORNER=tt SEED0=1 RUNS=100]
+#   make test                  what CI runs (the short form, planted faults), ends with "N passed, N failed"
+#   make sim|layout|drc|lvs|pex|postsim|check BLOCK=comparator [BENCH=offset CORNER=tt SEED0=1 RUNS=100 FORM=short]
 #   make fits | sizing | datasheet | release | clean
 SHELL      := /bin/bash
 BLOCK      ?= comparator
@@ -28,12 +28,22 @@ $(if $(filter $(BLOCK),$(BLOCKS)),,$(error unknown block '$(BLOCK)' (blocks: $(B
 include blocks/$(BLOCK)/benches.mk
 BENCH      ?= $(BENCHES)
 $(if $(filter-out $(BENCHES),$(BENCH)),$(error unknown bench '$(filter-out $(BENCHES),$(BENCH))' of $(BLOCK) (benches: $(BENCHES))))
-# CORNER=c runs the benches asked for at that corner only (those that have it)
-ALLCORNERS := $(sort $(foreach b,$(BENCH),$(CORNERS_$(b))))
-$(if $(CORNER),$(if $(filter $(CORNER),$(ALLCORNERS)),,$(error unknown corner '$(CORNER)' for $(BLOCK) $(BENCH) (corners: $(ALLCORNERS)))))
-corners     = $(if $(CORNER),$(filter $(CORNER),$(CORNERS_$(1))),$(CORNERS_$(1)))
+# FORM=short: the short form CI runs (tests/run.tcl). Every row is still measured, at tt and the two
+# extremes in both views and the offset Monte Carlo at the specification's count: a bench runs at its
+# SHORT_BENCH corners (SHORT_BENCH_VIEW where one view differs; benches.mk) with its own short settings
+# (flow/tb.tcl tb::form: a scan's end, a count of decisions or steps). FORM=full (make): every corner,
+# every step.
+FORM       ?= full
+$(if $(filter full short,$(FORM)),,$(error unknown form '$(FORM)' (full or short)))
+FORMOPT    := $(if $(filter short,$(FORM)),-form short)
+# corners of bench $(1) in view $(2) in this form
+cornersof   = $(if $(filter short,$(FORM)),$(or $(SHORT_$(1)_$(2)),$(SHORT_$(1)),$(CORNERS_$(1))),$(CORNERS_$(1)))
+# CORNER=c runs the benches asked for at that corner only (those that have it in this form)
+ALLCORNERS := $(sort $(foreach b,$(BENCH),$(foreach v,$(VIEWS),$(call cornersof,$(b),$(v)))))
+$(if $(CORNER),$(if $(filter $(CORNER),$(ALLCORNERS)),,$(error unknown corner '$(CORNER)' for $(BLOCK) $(BENCH) in the $(FORM) form (corners: $(ALLCORNERS)))))
+corners     = $(if $(CORNER),$(filter $(CORNER),$(call cornersof,$(1),$(2))),$(call cornersof,$(1),$(2)))
 B          := build/$(BLOCK)
-figs        = $(foreach b,$(BENCH),$(foreach c,$(call corners,$(b)),build/results/$(BLOCK)/$(1)/$(b)_$(c).fig))
+figs        = $(foreach b,$(BENCH),$(foreach c,$(call corners,$(b),$(1)),build/results/$(BLOCK)/$(1)/$(b)_$(c).fig))
 # blocks sized by the mismatch study; others carry no sizing file. SIZING=file netlists and lays
 # out the block with another sizing file (it must exist).
 SIZED      := comparator
@@ -92,19 +102,19 @@ netlist: $(B)/netlist/$(BLOCK)_sim.spice
 
 TBS        := blocks/$(BLOCK)/$(BLOCK).sch blocks/$(BLOCK)/bench/tb_*.sch
 build/results/$(BLOCK)/sch/%.fig: $(TBS) $(SIZEDEP)
-	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) sch $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(SIZEOPT)
+	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) sch $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(SIZEOPT) $(FORMOPT)
 build/results/$(BLOCK)/pex/%.fig: $(B)/pex/$(BLOCK)_rc.spice $(TBS)
-	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) pex $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(SIZEOPT)
+	tclsh flow/sim.tcl $(BLOCK) $(firstword $(subst _, ,$*)) pex $(lastword $(subst _, ,$*)) $(SEED0) $(RUNS) $(SIZEOPT) $(FORMOPT)
 
 # sim and postsim always rerun what they are asked for (new seeds, new counts), then check it
 sim:
 	rm -f $(call figs,sch)
 	$(MAKE) -j$(JOBS) $(call figs,sch)
-	tclsh flow/check.tcl -block $(BLOCK) -view sch -bench "$(BENCH)" $(if $(CORNER),-corner $(CORNER))
+	tclsh flow/check.tcl -block $(BLOCK) -view sch -bench "$(BENCH)" $(if $(CORNER),-corner $(CORNER)) -form $(FORM)
 postsim: $(B)/pex/$(BLOCK)_rc.spice
 	rm -f $(call figs,pex)
 	$(MAKE) -j$(JOBS) $(call figs,pex)
-	tclsh flow/check.tcl -block $(BLOCK) -view pex -bench "$(BENCH)" $(if $(CORNER),-corner $(CORNER))
+	tclsh flow/check.tcl -block $(BLOCK) -view pex -bench "$(BENCH)" $(if $(CORNER),-corner $(CORNER)) -form $(FORM)
 
 $(B)/layout/$(BLOCK).gds: blocks/$(BLOCK)/layout.tcl $(SIZEDEP)
 	tclsh flow/layout.tcl $(BLOCK) $(SIZEOPT)
@@ -117,7 +127,7 @@ $(B)/pex/$(BLOCK)_rc.spice: $(B)/layout/$(BLOCK).gds
 	tclsh flow/pex.tcl $(BLOCK) $(SIZEOPT)
 pex: $(B)/pex/$(BLOCK)_rc.spice
 check:
-	tclsh flow/check.tcl -block $(BLOCK)
+	tclsh flow/check.tcl -block $(BLOCK) -form $(FORM)
 # DATASHEET=file writes it elsewhere (CI: under build/, so the committed one stays the main job's)
 datasheet:
 	tclsh flow/datasheet.tcl $(BLOCK) $(DATASHEET)

@@ -3,9 +3,14 @@
 # judges every deliverable (block, check, planted fault) by the evidence the flow wrote, and prints
 # the table and the one UNMET list.
 # usage: tclsh flow/check.tcl [-block B] [-view V] [-bench "B1 B2"] [-corner "C1 C2"] [-release]
-#                             [-results DIR] [-spec FILE] [-verdicts DIR] [-blocks DIR]
+#                             [-form full|short] [-results DIR] [-spec FILE] [-verdicts DIR] [-blocks DIR]
 #   -block/-view/-bench/-corner restrict the figure check to what a partial run (make sim, make
 #   postsim) produced; deliverables are judged only by a whole check (no restriction).
+#   -form short: every row at the corners of the benches' short form (SHORT_ in benches.mk: what CI
+#   runs); full (default) at every corner. A release is judged on the full form.
+#   Sigma rows print mean, sigma, sigma95 (the one-sided 95 % upper confidence bound of sigma for the
+#   run count, flow/stats.tcl) and the worst run. A row whose bisection found no threshold inside its
+#   window (FIG FIGURE_nothreshold > 0) fails, saying so: the window's edge is never a figure.
 #   -results (default build/results), -verdicts (default build/verdicts) and -blocks (default blocks,
 #   where blocks/B/benches.mk plans each bench's corners and views) let the checker's own cases run
 #   on their own folders. Attempt records are read beside the spec file (ID.attempts).
@@ -13,14 +18,15 @@
 # and every deliverable whose evidence is missing or says fail. A binding row with an analysis and
 # three recorded attempts stands in it as out of reach, with its best figure.
 # Writes the block's step verdict (build/verdicts/B/sim or postsim) when it checks one view of one
-# block over all of its benches at every corner.
+# block over all of its benches at every corner of the form.
 # Exit 1 when a measured binding figure misses or a built block lacks one (rows out of reach aside),
 # or (-release, or once a release tag exists) the UNMET list holds anything but rows out of reach;
 # 2 bad input.
 set here [file dirname [file normalize [info script]]]
 source $here/spec.tcl
+source $here/stats.tcl
 set only ""; set release 0; set resdir build/results; set vonly ""; set bonly ""; set conly ""
-set vdir $::verdict_root; set vdir_given 0; set res_given 0; set blocksdir blocks
+set vdir $::verdict_root; set vdir_given 0; set res_given 0; set blocksdir blocks; set form full
 for {set i 0} {$i < [llength $argv]} {incr i} {
   switch -- [lindex $argv $i] {
     -block    { set only  [lindex $argv [incr i]] }
@@ -32,6 +38,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     -verdicts { set vdir [lindex $argv [incr i]]; set vdir_given 1 }
     -blocks   { set blocksdir [lindex $argv [incr i]] }
     -release  { set release 1 }
+    -form     { set form [lindex $argv [incr i]] }
     default   { puts "check: unknown option [lindex $argv $i]"; exit 2 }
   }
 }
@@ -43,6 +50,7 @@ set known_blocks [lsort -unique [concat [lmap r $::spec_rows {dict get $::spec $
     [lmap d [glob -nocomplain -type d $blocksdir/*] {file tail $d}]]]
 if {$only ne "" && $only ni $known_blocks} { bad "unknown block $only (blocks: $known_blocks)" }
 if {$vonly ne "" && $vonly ni {sch pex}} { bad "unknown view $vonly (sch or pex)" }
+if {$form ni {full short}} { bad "unknown form $form (full or short)" }
 foreach c $conly { if {![dict exists $::corners $c]} { bad "unknown corner $c (corners: [dict keys $::corners])" } }
 set known_benches [lmap r $::spec_rows {dict get $::spec $r bench}]
 foreach f [glob -nocomplain $blocksdir/*/bench/tb_*.sch] { lappend known_benches [string range [file rootname [file tail $f]] 3 end] }
@@ -58,12 +66,20 @@ proc bench_plan {block} {
   set fh [open $f]; set t [read $fh]; close $fh
   foreach line [split $t \n] {
     if {[regexp {^\s*CORNERS_(\w+)\s*:?=\s*(.*)$} $line -> b c]} { dict set plan corners,$b [string trim $c] }
+    if {[regexp {^\s*SHORT_(\w+)\s*:?=\s*(.*)$} $line -> b c]} { dict set plan short,$b [string trim $c] }
     if {[regexp {^\s*VIEWS\s*:?=\s*(.*)$} $line -> v]} { dict set plan views [string trim $v] }
     if {[regexp {^\s*BENCHES\s*:?=\s*(.*)$} $line -> v]} { dict set plan benches [string trim $v] }
   }
   return $plan
 }
-proc plan_corners {plan bench} { expr {[dict exists $plan corners,$bench] ? [dict get $plan corners,$bench] : "tt"} }
+# a bench's corners in a view: the short form's (SHORT_BENCH_VIEW, else SHORT_BENCH) under -form short, as the
+# Makefile runs them; else CORNERS_BENCH; tt where benches.mk names none
+proc plan_corners {plan bench view} {
+  if {$::form eq "short"} {
+    foreach k [list short,${bench}_$view short,$bench] { if {[dict exists $plan $k]} { return [dict get $plan $k] } }
+  }
+  expr {[dict exists $plan corners,$bench] ? [dict get $plan corners,$bench] : "tt"}
+}
 proc values {resdir block view bench corner fig} {
   set f $resdir/$block/$view/${bench}_$corner.fig
   if {![file exists $f]} { return {} }
@@ -71,22 +87,6 @@ proc values {resdir block view bench corner fig} {
   set vals {}
   foreach line [split $t \n] { if {[lindex $line 0] eq $fig} { lappend vals [lindex $line 1] } }
   return $vals
-}
-proc stats {vals} {
-  set n [llength $vals]; set s 0.0; foreach v $vals { set s [expr {$s+$v}] }
-  set m [expr {$s/$n}]; set q 0.0; foreach v $vals { set q [expr {$q+($v-$m)**2}] }
-  set sd [expr {$n>1 ? sqrt($q/($n-1)) : 0.0}]
-  set w 0.0; foreach v $vals { if {abs($v)>abs($w)} { set w $v } }
-  list $n $m $sd $w
-}
-# {worst margin}: margin >= 0 means met
-proc judge {stat limit vals} {
-  switch $stat {
-    max    { set x [tcl::mathfunc::max {*}$vals]; return [list $x [expr {$limit-$x}]] }
-    min    { set x [tcl::mathfunc::min {*}$vals]; return [list $x [expr {$x-$limit}]] }
-    absmax { set x 0; foreach v $vals { if {abs($v)>abs($x)} {set x $v} }; return [list $x [expr {$limit-abs($x)}]] }
-    sigma  { lassign [stats $vals] n m sd w; return [list $sd [expr {$limit-$sd}]] }
-  }
 }
 # the best of several figures for a stat (attempts, measurements)
 proc best {stat vals} {
@@ -141,22 +141,41 @@ foreach id $::spec_rows {
     set why "not yet measured (block $block not built)"
   } else {
     set plan [bench_plan $block]
-    set bad_items {}; set missing_items {}; unset -nocomplain wmargin worst
+    set bad_items {}; set missing_items {}; set nothr_items {}; unset -nocomplain wmargin worst
     foreach view [dict get $plan views] {
       if {$vonly ne "" && $view ne $vonly} continue
-      foreach corner [plan_corners $plan $bench] {
+      foreach corner [plan_corners $plan $bench $view] {
         if {$conly ne "" && $corner ni $conly} continue
         set vals [values $resdir $block $view $bench $corner $figure]
+        # a bisection that ended at its window's edge found no threshold: it writes no figure, only
+        # FIG name_nothreshold (how many runs), and fails the row whatever the other runs say
+        set nothr 0
+        foreach v [values $resdir $block $view $bench $corner ${figure}_nothreshold] { set nothr [expr {$nothr + $v}] }
+        if {$nothr > 0} {
+          set nrun [expr {[llength $vals] + $nothr}]
+          set rest ""
+          if {[llength $vals]} {
+            lassign [stats::judge $stat $lim $vals] x -
+            set rest [format "; the other %d: %s %.4g" [llength $vals] [expr {$stat eq "sigma" ? "sigma" : "worst"}] $x]
+          }
+          lappend lines [format $fmt $id $view $corner - "$op$lim" - $unit FAIL \
+              "no threshold found in $nothr of $nrun run[expr {$nrun == 1 ? "" : "s"}] (the bisection ended at its window's edge)$rest"]
+          lappend nothr_items "$view $corner ($nothr of $nrun)"; dict set viewok $block,$view 0
+          continue
+        }
         if {![llength $vals]} {
           lappend lines [format $fmt $id $view $corner - "$op$lim" - $unit MISSING "no figure"]
           lappend missing_items "$view $corner"; dict set viewok $block,$view 0
           continue
         }
-        lassign [judge $stat $lim $vals] x margin
+        lassign [stats::judge $stat $lim $vals] x margin
         set detail ""
         if {$stat eq "sigma"} {
-          lassign [stats $vals] nr m sd w
-          set detail [format "MC n=%d mean=%.3g sigma=%.3g worst=%.3g" $nr $m $sd $w]
+          lassign [stats::sample $vals] nr m sd w
+          # beside the sigma its one-sided 95 % upper confidence bound for nr runs (chi-square, flow/stats.tcl)
+          set up [stats::sigma_upper $sd $nr]
+          set detail [format "MC n=%d mean=%.3g sigma=%.3g sigma95=%s worst=%.3g" $nr $m $sd \
+              [expr {$up eq "" ? "-" : [format %.4g $up]}] $w]
           # the run count is a term of the verdict: too few runs fail the row whatever their sigma
           if {$nr < $n} { set margin -1; append detail " (fewer than $n runs)" }
         } else {
@@ -180,14 +199,17 @@ foreach id $::spec_rows {
     }
     set why ""
     if {[llength $missing_items]} { set why "not measured at [join $missing_items {, }]" }
+    if {[llength $nothr_items]} {
+      set why "[expr {$why eq "" ? "" : "$why; "}]no threshold found at [join $nothr_items {, }]"
+    }
     if {[llength $bad_items]} {
-      set where [expr {[llength $bad_items] > 1 && ![llength $missing_items] && [llength $bad_items] == [llength [dict get $plan views]] * [llength [plan_corners $plan $bench]] && $vonly eq "" && $conly eq ""
+      set where [expr {[llength $bad_items] > 1 && ![llength $missing_items] && [llength $bad_items] == [tcl::mathop::+ {*}[lmap v [dict get $plan views] {llength [plan_corners $plan $bench $v]}]] && $vonly eq "" && $conly eq ""
           ? "any corner or view" : [join $bad_items {, }]}]
       set why "[expr {$why eq "" ? "" : "$why; "}]not met at $where (worst [format %.4g $worst] $unit$cnt)"
     }
     # a missed or missing binding figure of a built block fails the check, unless the row is out of reach
     if {$why ne "" && $class eq "binding" && !$out_of_reach} { incr fails }
-    if {$class eq "stretch" && ![llength $missing_items]} { set why "" }
+    if {$class eq "stretch" && ![llength $missing_items] && ![llength $nothr_items]} { set why "" }
   }
   if {$why eq ""} continue
   if {$out_of_reach} {
@@ -223,11 +245,11 @@ if {$only ne "" && $vonly ne "" && $conly eq "" && (!$res_given || $vdir_given)}
   if {[llength $all] && [lsort $bonly] eq [lsort $all]} {
     set ok [expr {![dict exists $viewok $only,$vonly] || [dict get $viewok $only,$vonly]}]
     set ::verdict_root $vdir
-    verdict_write $only/[dict get {sch sim pex postsim} $vonly] $ok "spec check of $only $vonly over [join $all {, }]"
+    verdict_write $only/[dict get {sch sim pex postsim} $vonly] $ok "spec check of $only $vonly over [join $all {, }] ($form form)"
   }
 }
 
-puts "== spec check ([expr {$only eq "" ? "all blocks" : $only}]) =="
+puts "== spec check ([expr {$only eq "" ? "all blocks" : $only}], $form form) =="
 puts $hdr
 puts [join $lines \n]
 set parts {}
@@ -242,8 +264,8 @@ foreach u $unmet { puts "  [lindex $u 1]" }
 set rc 0
 if {$fails} { puts "check: $fails binding row(s) missed or missing"; set rc 1 }
 set blocking [llength [lsearch -all -inline -not -index 0 $unmet reach]]
-if {$release && !$whole} {
-  puts "check: a release is judged by a whole check (no -block, -view, -bench or -corner)"; set rc 1
+if {$release && (!$whole || $form ne "full")} {
+  puts "check: a release is judged by a whole check of the full form (no -block, -view, -bench or -corner, no -form short)"; set rc 1
 } elseif {($release || $released) && $blocking} {
   puts "check: the UNMET list holds $blocking entr[expr {$blocking == 1 ? "y" : "ies"}] not out of reach: [expr {$release ? "no release" : "released project: a miss fails"}]"
   set rc 1

@@ -12,6 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/spec.tcl
 source $here/corners.tcl
+source $here/stats.tcl
 set block [lindex $argv 0]
 set usage "tclsh flow/datasheet.tcl BLOCK ?OUT? | BLOCK -plot DIR ?SIM?"
 if {![file exists blocks/$block/benches.mk]} { puts "datasheet: unknown block '$block' (usage: $usage)"; exit 2 }
@@ -67,9 +68,13 @@ proc figs {view bench corner} {
   return $d
 }
 proc mstat {vals} {
-  set n [llength $vals]; set s 0.0; foreach v $vals { set s [expr {$s+$v}] }; set m [expr {$s/$n}]
-  set q 0.0; foreach v $vals { set q [expr {$q+($v-$m)**2}] }
-  list $m [expr {$n>1 ? sqrt($q/($n-1)) : 0}] $n
+  lassign [stats::sample $vals] n m sd
+  list $m $sd $n
+}
+# the one-sided 95 % upper confidence bound of a Monte Carlo sigma over n runs, as printed
+proc up95 {sd n} {
+  set u [stats::sigma_upper $sd $n]
+  expr {$u eq "" ? "-" : [format %.4g $u]}
 }
 # the worst of several values for a row's stat: the smallest for a min, the largest |x| (with its sign)
 # for an |x| row, else the largest
@@ -94,7 +99,9 @@ if {[file exists build/sizing/$block.tcl]} {
   lappend out ""
 }
 lappend out "## Figures against the specification" "" \
-  "Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean), n runs." ""
+  "Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean), n runs, and σ95, the one-sided" \
+  "95 % upper confidence bound of sigma for n runs (chi-square with n-1 degrees of freedom); the row is judged on sigma." \
+  "\"none\": a bisection found no threshold inside its window (of how many runs)." ""
 set hdr "| row | limit | view |"; set sep "|---|---|---|"
 dict for {c v} $::corners { append hdr " $c |"; append sep "---|" }
 append hdr " worst | margin | origin |"; append sep "---|---|---|"
@@ -105,14 +112,20 @@ foreach id $::spec_rows {
   set lim [spec_limit $id]
   set op [dict get {max <= min >= absmax {\|x\| <=} sigma "σ <="} $stat]
   foreach view {sch pex} {
-    set row "| $id | $op $lim $unit | $view |"; set all {}
+    set row "| $id | $op $lim $unit | $view |"; set all {}; set nonecols {}
     dict for {c v} $::corners {
       set d [figs $view $bench $c]
+      set nothr 0
+      if {[dict exists $d ${figure}_nothreshold]} { foreach v [dict get $d ${figure}_nothreshold] { set nothr [expr {$nothr + $v}] } }
+      if {$nothr > 0} {
+        set nrun [expr {$nothr + ([dict exists $d $figure] ? [llength [dict get $d $figure]] : 0)}]
+        append row " none ($nothr of $nrun) |"; lappend nonecols $c; continue
+      }
       if {![dict exists $d $figure]} { append row " - |"; continue }
       set vals [dict get $d $figure]
       if {$stat eq "sigma"} {
         lassign [mstat $vals] m sd n
-        append row [format " %.3g (%.2g) n=%d |" $sd $m $n]; lappend all $sd
+        append row [format " %.3g (%.2g) n=%d, σ95 %s |" $sd $m $n [up95 $sd $n]]; lappend all $sd
       } else {
         set w [worst $stat $vals]
         # a scan that reached its end without failing: the figure is the scan's end, not a limit
@@ -120,10 +133,15 @@ foreach id $::spec_rows {
         append row [format " %.3g%s |" $w [expr {$end ? " (end)" : ""}]]; lappend all $w
       }
     }
-    if {![llength $all]} continue
-    set w [worst $stat $all]
-    set mg [expr {$stat eq "min" ? $w-$lim : ($stat eq "absmax" ? $lim-abs($w) : $lim-$w)}]
-    append row [format " %.3g | %+.3g | %s |" $w $mg $origin]
+    if {![llength $all] && ![llength $nonecols]} continue
+    if {[llength $nonecols]} {
+      # no threshold at some corner: no worst figure, no margin
+      append row " none | - | $origin |"
+    } else {
+      set w [worst $stat $all]
+      set mg [expr {$stat eq "min" ? $w-$lim : ($stat eq "absmax" ? $lim-abs($w) : $lim-$w)}]
+      append row [format " %.3g | %+.3g | %s |" $w $mg $origin]
+    }
     lappend out $row
   }
 }
@@ -134,7 +152,7 @@ foreach view {sch pex} {
   if {![dict exists $d offset]} continue
   set vals [dict get $d offset]
   lassign [mstat $vals] m sd n
-  lappend out "## Offset, $view, tt: $n runs, mean [format %.2f $m] mV, sigma [format %.2f $sd] mV" "" "```"
+  lappend out "## Offset, $view, tt: $n runs, mean [format %.2f $m] mV, sigma [format %.2f $sd] mV (95 % upper bound [up95 $sd $n] mV)" "" "```"
   for {set b -6} {$b < 6} {incr b} {
     set lo [expr {$b*1.0}]; set k 0
     foreach v $vals { if {$v >= $lo && $v < $lo+1.0} { incr k } }

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # Run one testbench of one block at one corner on one view; write its figures.
-# usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER ?SEED0 RUNS? ?-sizing FILE?
+# usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER ?SEED0 RUNS? ?-sizing FILE? ?-form full|short? ?-set NAME VALUE ...?
 #   BENCH names blocks/BLOCK/bench/tb_BENCH.sch, drawn in xschem (BLOCK: any folder with benches).
 #   VIEW sch = the block's schematic, pex = its Magic RC extraction, pexc = its C-only extraction (build/BLOCK/pex).
 #   CORNER is a name of flow/corners.tcl. SEED0/RUNS (default 1 and 1) reach the bench's Monte
 #   Carlo loop; whether a bench is Monte Carlo is the bench's own (its models block).
 #   -sizing: the sizing file the block is netlisted with (default build/sizing/BLOCK.tcl).
+#   -form: the bench's full form (default) or its short form (what CI runs: flow/tb.tcl tb::form).
+#   -set NAME VALUE: a bench's own setting (flow/tb.tcl tb::opt), e.g. where a test runs a staircase.
 # The testbench is netlisted by xschem with these settings (flow/tb.tcl), then run by ngspice
 # (one thread) in its run folder $BUILD/BLOCK/sim/VIEW/BENCH_CORNER; its "FIG name value" lines
 # go to $BUILD/results/BLOCK/VIEW/BENCH_CORNER.fig. BUILD (env) defaults to build.
@@ -17,19 +19,28 @@ source $here/netlist.tcl
 set root [file dirname $here]
 
 set sizing ""
+set form full
+set extra {}
 set args {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "-sizing"} { set sizing [file normalize [lindex $argv [incr i]]] } else { lappend args $a }
+    if {$a eq "-sizing"} { set sizing [file normalize [lindex $argv [incr i]]] } elseif {$a eq "-form"} {
+        set form [lindex $argv [incr i]]
+    } elseif {$a eq "-set"} {
+        set k [lindex $argv [incr i]]; set v [lindex $argv [incr i]]
+        if {![regexp {^[a-z]\w*$} $k] || $k in {corner view seed0 runs form dut stride}} { puts "sim: -set: '$k' is not a bench's own setting"; exit 2 }
+        dict set extra $k $v
+    } else { lappend args $a }
 }
 if {[llength $args] ni {4 6}} {
-    puts "usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER ?SEED0 RUNS? ?-sizing FILE?"; exit 2
+    puts "usage: tclsh flow/sim.tcl BLOCK BENCH VIEW CORNER ?SEED0 RUNS? ?-sizing FILE? ?-form full|short? ?-set NAME VALUE ...?"; exit 2
 }
 lassign $args block bench view corner seed0 runs
 if {$seed0 eq ""} { set seed0 1; set runs 1 }
 set name "sim $block $bench $view $corner"
 proc bad {msg} { puts "sim: $msg"; exit 2 }
 if {$sizing ne "" && ![file exists $sizing]} { bad "missing sizing file $sizing" }
+if {$form ni {full short}} { bad "unknown form $form (full or short)" }
 # a block is a folder with benches (the mismatch study's has benches and no block schematic)
 if {$block eq "" || ![file isdirectory $root/blocks/$block/bench]} { bad "unknown block $block (no blocks/$block/bench)" }
 set sch $root/blocks/$block/bench/tb_$bench.sch
@@ -50,7 +61,7 @@ if {$deck eq ""} { set deck combined }
 
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
 set build [file normalize $build]
-set settings [dict create corner $corner view $view seed0 $seed0 runs $runs]
+set settings [dict create corner $corner view $view seed0 $seed0 runs $runs form $form {*}$extra]
 if {$view ne "sch"} {
     set dut $build/$block/pex/${block}_[dict get {pex rc pexc c} $view].spice
     if {![file exists $dut]} { puts "sim: FAIL $name: no extracted netlist $dut (make pex BLOCK=$block)"; exit 1 }
@@ -77,4 +88,4 @@ if {$rc || ![llength $figs]} {
     exit 1
 }
 set fh [open $out w]; puts $fh [join $figs \n]; close $fh
-puts [format "sim: %-40s %3d figures  %6.1f s" "$block $bench $view $corner" [llength $figs] $dt]
+puts [format "sim: %-40s %3d figures  %6.1f s%s" "$block $bench $view $corner" [llength $figs] $dt [expr {$form eq "short" ? "  (short form)" : ""}]]

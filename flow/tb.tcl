@@ -2,13 +2,13 @@
 # A testbench reads them through tcleval() attributes: the models and temperature of the corner,
 # the supply, the Monte Carlo seeds and run count, limits from the spec table, and which view of
 # the block it simulates. flow/netlist.tcl sets ::tb(...) before xschem starts; an interactive
-# session gets the defaults below (tt, the schematic, seeds from 1, 3 runs, stride 1) and the sizes
+# session gets the defaults below (tt, the schematic, seeds from 1, 3 runs, stride 1, the full form) and the sizes
 # of build/sizing/*.tcl (make sizing).
 namespace eval tb { variable here [file dirname [file normalize [info script]]] }
 source $tb::here/kit.tcl
 source $tb::here/corners.tcl
 source $tb::here/spec.tcl
-foreach {k v} {corner tt view sch seed0 1 runs 3 stride 1} {
+foreach {k v} {corner tt view sch seed0 1 runs 3 stride 1 form full} {
   if {![info exists ::tb($k)]} { set ::tb($k) $v }
 }
 if {![info exists ::tb(sized)]} {
@@ -43,6 +43,17 @@ proc tb::controls {args} {
   set t ".control\nset seed0 = $::tb(seed0)\nset runs = $::tb(runs)\n"
   foreach row $args { append t "set lim_$row = [spec_limit $row]\n" }
   return "$t.endc"
+}
+
+# a bench's own setting KEY (a ::tb key a caller may set: flow/netlist.tcl's settings), else DEFAULT
+proc tb::opt {key default} {
+  expr {[info exists ::tb($key)] ? $::tb($key) : $default}
+}
+# The bench's form: FULL in the full set (make), SHORT in the short form CI runs (FORM=short; flow/sim.tcl
+# -form short). A bench's short form keeps every figure and its limits; it spends fewer steps where the
+# full set resolves more than a limit needs (each bench says what it keeps).
+proc tb::form {full short} {
+  expr {$::tb(form) eq "short" ? $short : $full}
 }
 
 # the run's Monte Carlo seeds: seed0, seed0+stride, ... (runs of them). A study that splits its

@@ -43,6 +43,11 @@ set cases [list \
     {tclsh flow/layout.tcl nope}                    nope  {make -n layout BLOCK=comparator} \
     {tclsh flow/layout.tcl comparator tests/cases/lay} "not a folder under build/" {tclsh flow/layout.tcl comparator build/tests/bad_input/lay} \
     {tclsh flow/drc.tcl comparator build/tests/bad_input/nolayout} nolayout {make -n drc BLOCK=comparator} \
+    {make sim BLOCK=comparator FORM=nope}           nope  {make -n sim BLOCK=comparator FORM=short} \
+    {make sim BLOCK=comparator BENCH=decision CORNER=sf FORM=short} sf {make -n sim BLOCK=comparator BENCH=decision CORNER=sf FORM=full} \
+    {tclsh flow/sim.tcl comparator smoke sch tt -form nope} nope {tclsh flow/sim.tcl comparator smoke sch tt -form short} \
+    {tclsh flow/sim.tcl comparator smoke sch tt -set runs 5} runs {tclsh flow/sim.tcl comparator smoke sch tt -set owin 5} \
+    {tclsh flow/check.tcl -block comparator -form nope} nope {tclsh flow/check.tcl -block comparator -view sch -bench smoke -form short} \
     {tclsh flow/lvs.tcl comparator build/tests/bad_input/nolayout} nolayout {make -n lvs BLOCK=comparator} \
 ]
 proc run {cmd} {

@@ -10,19 +10,33 @@
 #     circuit) integrates each supply's current in the circuit itself (a current-controlled current
 #     source into 1 pF) and multiplies the charge by the supply. Tolerance 1 %.
 #   common-mode range: tb_cmrange's walks of isolated decisions against tb_cmramp's staircase in
-#     continuous operation, judged here from its waveforms; the same ends within one 10 mV step.
-# Corners tt and ss (schematic), in a run folder of their own (BUILD=build/tests/comparator_indep).
+#     continuous operation, judged here from its waveforms; the same ends within one 10 mV step. The
+#     staircases run across each end of the walks (50 mV either side, or to the walk's own end: 0 V or
+#     the scan's top), where the two must agree, not from 0.9 V.
+# The decisions are read from the flow's own runs (build/comparator/sim/VIEW/decision_CORNER, every view
+# and corner make sim and make postsim ran: reading costs no simulation). The energy and the common-mode
+# range need a bench of their own (tb_energyq, tb_cmramp), run here in a folder of their own
+# (BUILD=build/tests/comparator_indep) in each view at tt and at the corner where the row's margin is
+# smallest (tests/margins.tcl), in the form the flow ran (-form: the short form's scan end is tb_cmrange's).
 # Before the real comparisons, each is tried on planted cases that must fail: a figure doubled or
 # halved, the outputs swapped (the winner taken for the loser), the first crossing reported for the
 # resolved one (a min for a max, on a waveform whose loser glitches past avdd/2), and the energy of
 # the comparator alone or of an ideal clock source.
-#   tclsh tests/comparator_indep.tcl
+#   tclsh tests/comparator_indep.tcl [-form full|short] [-views "sch pex"] [-jobs 2]
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source flow/kit.tcl
 source flow/corners.tcl
 kit::need "comparator_indep"
+source tests/margins.tcl
+array set opt {-form full -views {sch pex} -jobs 2}
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { puts "usage: tclsh tests/comparator_indep.tcl \[-form full|short\] \[-views V\] \[-jobs N\]"; exit 2 }
+    set opt($k) $v
+}
 set B [file normalize build/tests/comparator_indep]
+file delete -force $B
+file mkdir $B
 set fails 0
 proc check {ok what} { global fails; puts "[expr {$ok ? "ok  " : "FAIL"}] $what"; if {!$ok} { incr fails } }
 proc figs {f name} {
@@ -77,18 +91,21 @@ check [expr {[near 1.0049 1.0 0.005] && ![near 1.0051 1.0 0.005]}] "tolerance: t
 check [expr {[near 0.0109 0.01 0.001] && ![near 0.0111 0.01 0.001]}] "tolerance: glitch 0.9 mV off passes, 1.1 mV off fails"
 check [expr {[near 0.5049 0.5 0.005] && ![near 0.5051 0.5 0.005]}] "tolerance: energy 0.98 % off passes, 1.02 % off fails"
 
-# -- decision: tt and ss, schematic -------------------------------------------------------------------
-foreach corner {tt ss} {
+# -- decision: every view and corner the flow ran, from its own run folders -------------------------
+set R build/results/comparator
+set ndec 0
+foreach view {sch pex} {
+  foreach corner [dict keys $::corners] {
+    set fig $R/$view/decision_$corner.fig
+    set run build/comparator/sim/$view/decision_$corner
+    if {![file exists $fig]} continue
+    incr ndec
     set vdd [lindex [dict get $::corners $corner] 2]
-    if {[catch {exec env BUILD=$B tclsh flow/sim.tcl comparator decision sch $corner 2>@1} out]} {
-        check 0 "decision $corner: the bench failed: $out"; continue
-    }
-    set fig $B/results/comparator/sch/decision_$corner.fig
-    set run $B/comparator/sim/sch/decision_$corner
     set bench [concat [figs $fig tdec] [figs $fig tdec_1uv]]
     set glitch [figs $fig glitch]
     # decisions k = 0..3 at +1 mV, -1 mV, +1 uV, -1 uV
     foreach k {0 1 2 3} sense {1 -1 1 -1} {
+        if {![file exists $run/wave_$k]} { check 0 "decision $view $corner #$k: no waveform $run/wave_$k"; continue }
         set tclk [expr {[lindex [figs $fig tclk_$k] 0] * 1e-9}]
         set w [wave $run/wave_$k]
         # at 1 uV the comparator's own offset picks the winner: the output higher at the end
@@ -96,33 +113,79 @@ foreach corner {tt ss} {
         lassign [decide $w $tclk [expr {$vdd / 2}] $sense] r g
         set b [lindex $bench $k]; set bg [lindex $glitch $k]
         check [expr {[near $r $b 0.005] && [near $g $bg 0.001]}] [format \
-            "decision %s #%d: resolved %.4f ns (bench %.4f), glitch %.4f V (bench %.4f)" $corner $k $r $b $g $bg]
+            "decision %s %s #%d: resolved %.4f ns (bench %.4f), glitch %.4f V (bench %.4f)" $view $corner $k $r $b $g $bg]
         if {$k == 0} {
             check [expr {![near $r [expr {2*$b}] 0.005] && ![near $r [expr {$b/2}] 0.005]}] \
-                "planted $corner: the bench's tdec doubled or halved fails"
+                "planted $view $corner: the bench's tdec doubled or halved fails"
             lassign [decide $w $tclk [expr {$vdd / 2}] [expr {-$sense}]] rs
-            check [expr {![near $rs $b 0.005]}] "planted $corner: the outputs swapped ($rs ns) fails"
+            check [expr {![near $rs $b 0.005]}] "planted $view $corner: the outputs swapped ($rs ns) fails"
         }
+    }
+  }
+}
+check [expr {$ndec > 0}] "decisions read from the flow's runs: $ndec view-corners (make sim / make postsim first)"
+
+# -- which corners the second benches run at: tt and each row's smallest margin, per view -------------
+set runs {}
+foreach view $opt(-views) {
+    foreach bench {energy cmrange} {
+        lassign [compare_corners comparator $bench $view] pick why
+        puts "$view $bench: compared at [join $pick {, }] ([join $why {; }])"
+        check [expr {[llength $pick] > 0}] "$view $bench: the flow's figures to compare with"
+        foreach c $pick { dict lappend runs $view,$bench $c }
     }
 }
+# the staircases span each end of tb_cmrange's walks, 50 mV either side (or to the walk's own end), so each
+# finds the same last passing point and first failing one if the two methods agree
+proc stairs {fig} {
+    lassign [lmap k {vcm_min vcm_min_found vcm_max vcm_max_found vcm_scan_top} {lindex [figs $fig $k] 0}] lo lof hi hif top
+    if {![string is double -strict $lo] || ![string is double -strict $hi] || ![string is double -strict $top]} { return "" }
+    set mv [lmap x [list $lo $hi $top] {expr {round($x*1000)}}]
+    lassign $mv lo hi top
+    set d0 [expr {min(900, $lo + 50)}]; set dend [expr {$lof ? max(0, $lo - 50) : $lo}]
+    set u0 [expr {max(910, $hi - 50)}]; set uend [expr {$hif ? min($top, $hi + 50) : $top}]
+    list vdn0 $d0 ndn [expr {($d0 - $dend)/10 + 1}] vup0 $u0 vtopmv $uend
+}
+set cmds {}
+dict for {k cs} $runs {
+    lassign [split $k ,] view bench
+    set other [dict get {energy energyq cmrange cmramp} $bench]
+    foreach c $cs {
+        set sets {}
+        if {$bench eq "cmrange"} {
+            set st [stairs $R/$view/cmrange_$c.fig]
+            if {$st eq ""} { check 0 "common-mode $view $c: no tb_cmrange figures"; continue }
+            foreach {n v} $st { lappend sets -set $n $v }
+            puts "$view $c tb_cmramp: [join $st { }]"
+        }
+        lappend cmds "BUILD=$B tclsh flow/sim.tcl comparator $other $view $c -form $opt(-form) [join $sets] > $B/${other}_${view}_$c.log 2>&1"
+    }
+}
+# -jobs lanes, each running its share one after another (the longest first)
+set cmds [lsort -command {apply {{a b} {expr {[string match *cmramp\ pex* $b] - [string match *cmramp\ pex* $a]}}}} $cmds]
+set lanes {}
+for {set j 0} {$j < $opt(-jobs)} {incr j} {
+    set mine {}; for {set k $j} {$k < [llength $cmds]} {incr k $opt(-jobs)} { lappend mine [lindex $cmds $k] }
+    if {[llength $mine]} { lappend lanes "([join $mine {; }])" }
+}
+set t0 [clock seconds]
+catch {exec sh -c "[join $lanes { & }] & wait"}
+puts "second benches: [llength $cmds] runs on $opt(-jobs) processes ([expr {[clock seconds]-$t0}] s)"
 
 # -- energy: power integrated (tb_energy) against supply charge (tb_energyq) ---------------------------
-foreach corner {tt ss} {
-    set ok 1
-    foreach b {energy energyq} {
-        if {[catch {exec env BUILD=$B tclsh flow/sim.tcl comparator $b sch $corner 2>@1} out]} {
-            check 0 "$b $corner: the bench failed: $out"; set ok 0
-        }
-    }
-    if {!$ok} continue
-    set e  [tcl::mathfunc::max {*}[figs $B/results/comparator/sch/energy_$corner.fig energy]]
-    set ec [tcl::mathfunc::max {*}[figs $B/results/comparator/sch/energy_$corner.fig energy_comp]]
-    set q  [tcl::mathfunc::max {*}[figs $B/results/comparator/sch/energyq_$corner.fig energy_q]]
+foreach view $opt(-views) {
+  foreach corner [expr {[dict exists $runs $view,energy] ? [dict get $runs $view,energy] : {}}] {
+    set fq $B/results/comparator/$view/energyq_$corner.fig
+    if {![file exists $fq]} { check 0 "energyq $view $corner: the bench failed (see $B/energyq_${view}_$corner.log)"; continue }
+    set e  [tcl::mathfunc::max {*}[figs $R/$view/energy_$corner.fig energy]]
+    set ec [tcl::mathfunc::max {*}[figs $R/$view/energy_$corner.fig energy_comp]]
+    set q  [tcl::mathfunc::max {*}[figs $fq energy_q]]
     set tol [expr {0.01 * $q}]
-    check [near $e $q $tol] [format "energy %s: integrated power %.4f pJ, supply charge x supply %.4f pJ (%.3f %%)" \
-        $corner $e $q [expr {100.0 * ($e - $q) / $q}]]
-    check [expr {![near [expr {2*$e}] $q $tol] && ![near [expr {$e/2}] $q $tol]}] "planted $corner: the energy doubled or halved fails"
-    check [expr {![near $ec $q $tol]}] [format "planted %s: the comparator's supply alone (%.4f pJ, no clock driver) fails" $corner $ec]
+    check [near $e $q $tol] [format "energy %s %s: integrated power %.4f pJ, supply charge x supply %.4f pJ (%.3f %%)" \
+        $view $corner $e $q [expr {100.0 * ($e - $q) / $q}]]
+    check [expr {![near [expr {2*$e}] $q $tol] && ![near [expr {$e/2}] $q $tol]}] "planted $view $corner: the energy doubled or halved fails"
+    check [expr {![near $ec $q $tol]}] [format "planted %s %s: the comparator's supply alone (%.4f pJ, no clock driver) fails" $view $corner $ec]
+  }
 }
 # -- common-mode range: tb_cmrange (isolated decisions, one transient each, judged by ngspice meas)
 # against tb_cmramp (one long transient per direction, the clock running on, vcm a staircase of
@@ -169,23 +232,24 @@ check [expr {![agree {0.63 1 1.8 0} $ex]}] "planted: vcm_min 20 mV off fails"
 check [expr {![agree {0.61 1 1.78 0} $ex]}] "planted: vcm_max 20 mV off fails"
 check [expr {![agree {1.8 1 0.61 0} $ex]}] "planted: vcm_min and vcm_max swapped fails"
 check [expr {![agree {0.61 1 1.8 1} $ex]}] "planted: a walk's found flag flipped fails"
-# the four runs side by side (each bounded by its own step counts)
-set cmds {}
-foreach corner {tt ss} { foreach b {cmrange cmramp} {
-    lappend cmds "(BUILD=$B tclsh flow/sim.tcl comparator $b sch $corner > $B/${b}_$corner.log 2>&1)"
-} }
-catch {exec sh -c "[join $cmds { & }] & wait"}
-foreach corner {tt ss} {
+foreach view $opt(-views) {
+  foreach corner [expr {[dict exists $runs $view,cmrange] ? [dict get $runs $view,cmrange] : {}}] {
     set vdd [lindex [dict get $::corners $corner] 2]
-    set fig $B/results/comparator/sch/cmrange_$corner.fig
-    set run $B/comparator/sim/sch/cmramp_$corner
-    if {![file exists $fig] || ![file exists $run/wave_up]} { check 0 "common-mode $corner: a bench failed (see $B/*_$corner.log)"; continue }
+    set fig $R/$view/cmrange_$corner.fig
+    set run $B/comparator/sim/$view/cmramp_$corner
+    if {![file exists $run/wave_up]} { check 0 "common-mode $view $corner: tb_cmramp failed (see $B/cmramp_${view}_$corner.log)"; continue }
+    # the staircases as planned: down from vdn0 in ndn steps, up from vup0 to vtopmv
+    lassign [stairs $fig] - d0 - nd - u0 - uend
+    set steps [lindex [figs $B/results/comparator/$view/cmramp_$corner.fig steps_up] 0]
+    check [expr {$steps ne "" && $steps == ($uend - $u0)/10 + 1}] \
+        "common-mode $view $corner: staircases down from $d0 mV ($nd steps), up from $u0 to $uend mV ($steps steps)"
     set bench [lmap k {vcm_min vcm_min_found vcm_max vcm_max_found} {lindex [figs $fig $k] 0}]
     lassign [walk $run/wave_dn $vdd] dmin dfail dfound
     lassign [walk $run/wave_up $vdd] umax ufail ufound
     set ramp [list $dmin $dfound $umax $ufound]
-    check [agree $bench $ramp] [format "common-mode %s: isolated decisions vcm_min %s (found %s) vcm_max %s (found %s); staircase vcm_min %s (found %s) vcm_max %s (found %s)" \
-        $corner {*}$bench {*}$ramp]
+    check [agree $bench $ramp] [format "common-mode %s %s: isolated decisions vcm_min %s (found %s) vcm_max %s (found %s); staircase vcm_min %s (found %s) vcm_max %s (found %s)" \
+        $view $corner {*}$bench {*}$ramp]
+  }
 }
 puts "comparator_indep: $fails failed"
 exit [expr {$fails > 0}]

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# The comparator's noise, kickback and memory rows against an independent simulation by another method, at every
-# corner and view the rows are measured at (blocks/comparator/benches.mk), after make sim and make postsim:
-#   tclsh tests/comparator_rows.tcl [-jobs 2] [-views "sch pex"] [-corners "tt ss ff"]
+# The comparator's noise, kickback and memory rows against an independent simulation by another method, in each
+# view at tt and at the corner where the row's margin is smallest (tests/margins.tcl; -corners names others), after
+# make sim and make postsim:
+#   tclsh tests/comparator_rows.tcl [-jobs 2] [-views "sch pex"] [-corners pick|"tt ss ff"]
 #   tclsh tests/comparator_rows.tcl -selftest       (the comparisons on planted figures only, no simulation)
 # The rows' figures come from build/results/comparator/VIEW/BENCH_CORNER.fig; the reference benches run here, one run
 # folder each, in build/tests/rows/VIEW/BENCH_CORNER[_T] (netlisted by flow/netlist.tcl with the extra ::tb settings
@@ -30,9 +31,10 @@
 #   1.5 |memory| either side (at least the comp_memory limit), 30 tests a sign, so its resolution is a tenth of the
 #   figure: a memory off by 2x or of the other sign puts the flips elsewhere in the ramp or outside it (ramp_ok 0).
 #   Compared at the nominal reset (the comp_treset limit: the comp_memory figure), at the reported minimum reset and
-#   at the first failing step 0.1 ns below it: pass when |m - m_ramp| <= 0.2 max(|m|, |m_ramp|) + both resolutions
-#   (19.5 uV bisection, the ramp's step). The reported minimum reset is confirmed when the ramp passes the limit there
-#   and fails it 0.1 ns below (each within its resolution).
+#   at the first failing step one fine step below it (tb_memory's FIG treset_step: 0.1 ns, the short form's 0.5 ns):
+#   pass when |m - m_ramp| <= 0.2 max(|m|, |m_ramp|) + both resolutions
+#   (the bisection's FIG memory_res: 19.5 uV, the short form's 39 uV; the ramp's step). The reported minimum reset is
+#   confirmed when the ramp passes the limit there and fails it one fine step below (each within its resolution).
 # Planted cases (tt, sch; after the real comparisons): each figure doubled, halved, of the other sign, the smallest
 #   reported for the largest, and each tolerance just past (must fail) and just inside (must pass); the minimum reset
 #   doubled and halved (the ramp run there must contradict it).
@@ -40,7 +42,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 source $root/flow/spec.tcl
-array set opt {-jobs 2 -views {sch pex} -corners {tt ss ff} -selftest 0 -one ""}
+array set opt {-jobs 2 -views {sch pex} -corners pick -selftest 0 -one ""}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     if {$k eq "-selftest"} { set opt(-selftest) 1; continue }
@@ -102,7 +104,8 @@ proc cmp_kick {k ref} {
     if {![num $k] || ![num $ref]} { return 0 }
     expr {abs($k - $ref) <= $::kick_rel*abs($ref) + $::kick_abs}
 }
-set mem_rel 0.2; set mem_res 0.01953
+# the bisection's resolution and the scan's fine step: the full form's for the selftest, tb_memory's own otherwise
+set mem_rel 0.2; set mem_res 0.01953; set tstep 0.1
 proc cmp_mem {m ref step} {
     if {![num $m] || ![num $ref] || ![num $step]} { return 0 }
     expr {abs($m - $ref) <= $::mem_rel*max(abs($m), abs($ref)) + $::mem_res + $step}
@@ -139,17 +142,43 @@ set cases {p1m n1m pfs nfs}
 proc tname {t} { set s [format %.1f $t]; regsub {\.0$} $s "" s; return $s }
 
 if {!$opt(-selftest)} {
+    source $root/tests/margins.tcl
+    # each row's bench at tt and its smallest margin, per view (or the corners -corners names)
+    set at [dict create]; set rowat [dict create]
+    foreach view $opt(-views) {
+        foreach bench {noise kickback memory} {
+            if {$opt(-corners) eq "pick"} {
+                lassign [compare_corners comparator $bench $view] cs why byrow
+                puts "$view $bench: compared at [join $cs {, }] ([join $why {; }])"
+                dict for {row rc} $byrow { dict set rowat $view,$row $rc }
+            } else {
+                set cs $opt(-corners)
+                foreach row {comp_memory comp_treset} { dict set rowat $view,$row $cs }
+            }
+            if {![llength $cs]} { check 0 "$view $bench: no figures to compare (make sim / make postsim first)" }
+            dict set at $view,$bench $cs
+        }
+    }
+    proc at {view bench corner} { expr {$corner in [dict get $::at $view,$bench]} }
     # which reset times each corner and view compares: nominal, reported, first failing; the ramp's centre and span
     set plan {}
     foreach view $opt(-views) {
-        foreach corner $opt(-corners) {
+        foreach corner [lsort -unique [concat {*}[lmap b {noise kickback memory} {dict get $at $view,$b}]]] {
+            dict set plan $view,$corner,corner 1
+            if {[at $view noise $corner]} { dict set plan $view,$corner,isf [want noise_isf $view $corner ""] }
+            if {[at $view kickback $corner]} { dict set plan $view,$corner,kq [want kickback_q $view $corner ""] }
+            if {![at $view memory $corner]} { dict set plan $view,$corner,ramps {}; continue }
             set m [readfigs build/results/comparator/$view/memory_$corner.fig]
             if {![dict size $m]} { check 0 "$view $corner: no tb_memory figures (make sim / make postsim first)"; continue }
-            dict set plan $view,$corner,isf [want noise_isf $view $corner ""]
-            dict set plan $view,$corner,kq [want kickback_q $view $corner ""]
+            if {![num [fig $m memory_res]] || ![num [fig $m treset_step]]} { check 0 "$view $corner: tb_memory states no resolution or step"; continue }
+            set mem_res [fig $m memory_res]; set tstep [fig $m treset_step]
             set tr [fig $m treset]
-            set ts [list [spec_limit comp_treset]]
-            if {[num $tr] && $tr != 99 && [fig $m treset_found] == 1} { lappend ts $tr [expr {$tr - 0.1}] }
+            # the nominal reset where comp_memory is compared, the reported minimum and one step below it where
+            # comp_treset is
+            set ts {}
+            if {[dict exists $rowat $view,comp_memory] && $corner in [dict get $rowat $view,comp_memory]} { lappend ts [spec_limit comp_treset] }
+            if {[dict exists $rowat $view,comp_treset] && $corner in [dict get $rowat $view,comp_treset] &&
+                [num $tr] && $tr != 99 && [fig $m treset_found] == 1} { lappend ts $tr [expr {$tr - $tstep}] }
             set rl {}
             foreach t $ts {
                 set n [tname $t]
@@ -161,13 +190,13 @@ if {!$opt(-selftest)} {
             dict set plan $view,$corner,ramps $rl
         }
     }
-    # planted minimum resets (tt, sch): doubled (the ramp must pass 0.1 ns below it) and halved (must fail there)
+    # planted minimum resets (tt, sch): doubled (the ramp must pass one fine step below it) and halved (must fail there)
     set m [readfigs build/results/comparator/sch/memory_tt.fig]
     set trp [fig $m treset]
     set pl {}
     if {[num $trp] && $trp != 99 && [fig $m treset_found] == 1} {
         set c [expr {([fig $m thm_[tname $trp]] + [fig $m thp_[tname $trp]])/2}]
-        foreach {what t} [list doubled [expr {2.0*$trp}] doubled-0.1 [expr {2.0*$trp - 0.1}] halved [expr {$trp/2.0}]] {
+        foreach {what t} [list doubled [expr {2.0*$trp}] doubled-step [expr {2.0*$trp - $tstep}] halved [expr {$trp/2.0}]] {
             set n [tname $t]
             lappend pl [list $what $n [want memory_ramp sch tt planted$n treset $n center [format %.4g $c] span [expr {4*$lim_mem}] ntests 30]]
         }
@@ -177,10 +206,11 @@ if {!$opt(-selftest)} {
 
     # ---- the real comparisons ----------------------------------------------------------------------------------------
     foreach view $opt(-views) {
-        foreach corner $opt(-corners) {
-            if {![dict exists $plan $view,$corner,isf]} continue
+        foreach corner [dict keys $::corners] {
+            if {![dict exists $plan $view,$corner,corner]} continue
             set vc "$view $corner"
             # noise
+            if {[dict exists $plan $view,$corner,isf]} {
             set a [readfigs build/results/comparator/$view/noise_$corner.fig]
             set b [readfigs [dict get $plan $view,$corner,isf]/figs.txt]
             set n1 [fig $a noise]; set n2 [fig $b noise]
@@ -192,7 +222,9 @@ if {!$opt(-selftest)} {
                 "$vc noise: the noise window [fig $a window] ns outlasts the ISF (it ends at [fig $b window_end] ns)"
             check [expr {[num [fig $a unresolved]] && [fig $a unresolved] <= 0.02*[fig $a ndec]}] \
                 "$vc noise: [fig $a unresolved] of [fig $a ndec] decisions unresolved at the read (at most 2 %)"
+            }
             # kickback
+            if {[dict exists $plan $view,$corner,kq]} {
             set a [readfigs build/results/comparator/$view/kickback_$corner.fig]
             set b [readfigs [dict get $plan $view,$corner,kq]/figs.txt]
             foreach c $cases {
@@ -201,7 +233,9 @@ if {!$opt(-selftest)} {
             set worst 0; foreach c $cases { if {[num [fig $a kick_$c]]} { set worst [expr {max($worst, abs([fig $a kick_$c]))}] } }
             check [expr {[num [fig $a kickback]] && abs([fig $a kickback] - $worst) < 1e-9}] "$vc comp_kickback [fig $a kickback] mV is the worst |kick| of its cases ($worst)"
             check [cmp_kick [fig $a kickback] [fig $b kickback]] "$vc comp_kickback: floating plates [fig $a kickback] mV, by charge [fig $b kickback] mV"
+            }
             # memory
+            if {![at $view memory $corner]} continue
             set a [readfigs build/results/comparator/$view/memory_$corner.fig]
             set tr [fig $a treset]
             set mr [dict create]
@@ -215,10 +249,12 @@ if {!$opt(-selftest)} {
             }
             set nn [tname [spec_limit comp_treset]]
             check [expr {[num [fig $a memory]] && [fig $a memory] == abs([fig $a memory_$nn])}] "$vc comp_memory [fig $a memory] mV is |memory| at the nominal reset ($nn ns: [fig $a memory_$nn] mV)"
-            if {[num $tr] && $tr != 99 && [fig $a treset_found] == 1} {
-                set bp [dict get $mr [tname $tr]]; set bf [dict get $mr [tname [expr {$tr - 0.1}]]]
+            if {![dict exists $mr [tname $tr]]} {
+                puts "     $vc comp_treset: compared at other corners"
+            } elseif {[num $tr] && $tr != 99 && [fig $a treset_found] == 1} {
+                set bp [dict get $mr [tname $tr]]; set bf [dict get $mr [tname [expr {$tr - $tstep}]]]
                 check [expr {abs([fig $bp memory]) <= $lim_mem + [fig $bp step] && abs([fig $bf memory]) > $lim_mem - [fig $bf step]}] \
-                    "$vc comp_treset $tr ns: the ramp's memory there [fig $bp memory] mV (within $lim_mem), 0.1 ns below [fig $bf memory] mV (beyond)"
+                    "$vc comp_treset $tr ns: the ramp's memory there [fig $bp memory] mV (within $lim_mem), $tstep ns below [fig $bf memory] mV (beyond)"
             } else {
                 puts "     $vc comp_treset $tr (found [fig $a treset_found]): no minimum to confirm"
             }
@@ -271,7 +307,7 @@ set dpass [expr {($mem_rel*$mb + $tol)/(1 - $mem_rel)}]
 planted [cmp_mem [expr {$mb + 1.01*$dpass}] $mb $mstep] 0 "memory just past the tolerance"
 planted [cmp_mem [expr {$mb + 0.99*$dpass}] $mb $mstep] 1 "memory just inside the tolerance"
 if {!$opt(-selftest)} {
-    # a minimum reset T is confirmed when the ramp holds the limit at T and misses it 0.1 ns below
+    # a minimum reset T is confirmed when the ramp holds the limit at T and misses it one fine step below
     set within [dict create]
     foreach p $pl {
         lassign $p what n dir
@@ -280,7 +316,7 @@ if {!$opt(-selftest)} {
         puts [format "     ramp at %s ns (%s): memory %s mV, ramp_ok %s" $n $what [fig $b memory] [fig $b ramp_ok]]
     }
     if {[dict size $within] == 3} {
-        planted [expr {[dict get $within doubled] && ![dict get $within doubled-0.1]}] 0 "comp_treset doubled ([tname [expr {2.0*$trp}]] ns): confirmed by the ramp?"
+        planted [expr {[dict get $within doubled] && ![dict get $within doubled-step]}] 0 "comp_treset doubled ([tname [expr {2.0*$trp}]] ns): confirmed by the ramp?"
         planted [dict get $within halved] 0 "comp_treset halved ([tname [expr {$trp/2.0}]] ns): confirmed by the ramp?"
     } else {
         check 0 "planted minimum resets: tt sch reports none to plant"

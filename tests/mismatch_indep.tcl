@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Independent extraction of the mismatch study's per-run pair differences, by another simulation
 # and another method, compared run by run with the study's (OUTDIR/DECK/runs.txt, fit.py).
-#   tclsh tests/mismatch_indep.tcl -dir build/mismatch [-decks "combined ngspice"] [-jobs 2] [-out build/tests/indep]
+#   tclsh tests/mismatch_indep.tcl -dir build/mismatch [-decks "combined ngspice"] [-jobs 2] [-out build/tests/indep] [-runs N]
+# -runs N compares the study's first N runs (CI: the specification's Monte Carlo count, 40; the tolerances below
+# were measured on 40-run sets as well as on 100).
 #   tclsh tests/mismatch_indep.tcl -selftest        (the comparison against synthetic data, no simulation)
 # For each deck it reads seed0/runs from DIR/DECK/setup.txt and runs the SAME bench
 # (blocks/mismatch/bench/tb_pairs.sch, run by pairs.tcl) with analysis indep on the same seeds:
@@ -320,13 +322,14 @@ proc indep::gname {g} {
 # ---- main -------------------------------------------------------------------------------------------------
 proc indep::main {argv} {
     variable mos; variable cap; variable icc
-    array set opt {-dir build/mismatch -decks {combined ngspice} -jobs 2 -out build/tests/indep}
+    array set opt {-dir build/mismatch -decks {combined ngspice} -jobs 2 -out build/tests/indep -runs all}
     if {$argv eq "-selftest"} { return [expr {[selftest] ? 0 : 1}] }
     foreach {k v} $argv {
         if {![info exists opt($k)]} { puts stderr "mismatch_indep: unknown option $k"; return 2 }
         set opt($k) $v
     }
     if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { puts stderr "mismatch_indep: -jobs must be >= 1"; return 2 }
+    if {$opt(-runs) ne "all" && !([string is integer -strict $opt(-runs)] && $opt(-runs) >= 3)} { puts stderr "mismatch_indep: -runs must be all or >= 3"; return 2 }
     set bad [pairs::check_decks $opt(-decks) mismatch_indep]
     if {$bad ne ""} { puts [lindex $bad 1]; return [lindex $bad 0] }
     set dir [file normalize $opt(-dir)]
@@ -339,6 +342,11 @@ proc indep::main {argv} {
             set study [runs $dir/$deck/runs.txt]
         } err]} { puts stderr "mismatch_indep: $deck: study output: $err (run blocks/mismatch/run.tcl first)"; return 2 }
         set seed0 [dict get $su seed0]; set nr [dict get $su runs]
+        # -runs N: the study's first N runs (its own seeds), the count the specification's Monte Carlo rows use
+        if {$opt(-runs) ne "all"} {
+            if {$opt(-runs) > $nr} { puts stderr "mismatch_indep: $deck: -runs $opt(-runs), the study has $nr"; return 2 }
+            set nr $opt(-runs)
+        }
         set seeds {}; for {set k 0} {$k < $nr} {incr k} { lappend seeds [expr {$seed0 + $k}] }
         set t0 [clock milliseconds]
         file mkdir $out/$deck

@@ -16,7 +16,8 @@
 # Before the real comparison the gate is tried on planted figures: the ramp's own offsets shifted
 # by the tolerance plus or less 0.001 mV each way (just past must fail, just inside pass), doubled,
 # halved, sign-flipped, and the seeds shifted by one (the ramp's list rotated), all of which must fail.
-# Both benches run here, in build/tests/offset_ramp (the flow's build/results keep CI's 40 runs).
+# The bisection's figures are the flow's (make sim's tb_offset at tt, its first three seeds: CI runs no
+# simulation twice); the ramp runs here, in build/tests/offset_ramp.
 #   tclsh tests/offset_ramp.tcl      (exit 0 = pass; 3 = no kit; needs make sizing first)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -46,12 +47,28 @@ proc bench {b} {
     close $h
     return $figs
 }
-set bis  [bench offset]
+# the bisection's figures are the flow's own (make sim ran tb_offset at tt from seed 1): its first seeds
+set fo build/results/comparator/sch/offset_tt.fig
+set fd build/comparator/sim/sch/offset_tt/tb_offset.spice
+if {![file exists $fo] || ![file exists $fd]} { puts "offset_ramp: no offset run of the flow at sch tt ($fo; make sim first)"; exit 1 }
+set h [open $fd]; set t [read $h]; close $h
+if {![regexp -line {^set seed0 = (\d+)} $t -> s0] || $s0 != $seed0} { puts "offset_ramp: the flow's offset run starts at seed [expr {[info exists s0] ? $s0 : "?"}], not $seed0"; exit 1 }
+set h [open $fo]; set bis {}
+foreach l [split [read $h] \n] { if {[llength $l] == 2} { dict lappend bis {*}$l } }
+close $h
+if {[dict exists $bis offset_nothreshold_seed]} {
+    foreach sd [dict get $bis offset_nothreshold_seed] {
+        if {$sd < $seed0 + $runs} { puts "offset_ramp: the flow's bisection found no threshold for seed $sd"; exit 1 }
+    }
+}
+if {[dict exists $bis offset]} { dict set bis offset [lrange [dict get $bis offset] 0 [expr {$runs - 1}]] }
+puts "tb_offset: the flow's run at sch tt, its first $runs seeds ($seed0..[expr {$seed0 + $runs - 1}])"
 set ramp [bench offramp]
 # the same draws need the same models section and the same comparator netlist in both benches
 # (compared word by word: xschem wraps the long device lines at different places in each)
 proc deck {b} {
-    set h [open $::B/comparator/sim/sch/${b}_tt/tb_$b.spice]; set t [read $h]; close $h
+    set f [expr {$b eq "offset" ? $::fd : "$::B/comparator/sim/sch/${b}_tt/tb_$b.spice"}]
+    set h [open $f]; set t [read $h]; close $h
     regsub -all {\s*\n\+\s*} $t " " t
     regsub -all {[ \t]+} $t " " t
     list [regexp -all -inline -line {^\.lib .*$} $t] [regexp -inline {\.subckt comparator .*?\.ends} $t]

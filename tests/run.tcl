@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# The test suite CI runs (make test): the main flow at CI counts, then the planted faults.
+# The test suite CI runs (make test): the main flow in its short form (FORM=short: every row at tt and the two
+# extremes in both views, Monte Carlo at the specification's count; blocks/BLOCK/benches.mk), then the planted
+# faults. The second-method comparisons run at tt and at each row's smallest-margin corner (tests/margins.tcl).
 # Each test is a shell command; its log is build/tests/NAME.log and its verdict build/verdicts/tests/NAME
 # (the evidence the specification check reads for its deliverables). Ends with "N passed, N failed".
 # Counts: Monte Carlo never below the offset row's run count in the specification (comp_offset's n).
@@ -9,7 +11,7 @@ set runs     [expr {max($mc_runs, [info exists env(RUNS)] ? $env(RUNS) : 0)}]
 file mkdir build/tests
 # this run's verdicts only: a test that does not run now leaves no evidence from an earlier run
 file delete -force $::verdict_root/tests
-set passed 0; set failed 0; set t00 [clock seconds]
+set passed 0; set failed 0; set t00 [clock seconds]; set budget {}
 # show: print the whole log (spec table, UNMET list, fit summary), not just the verdict
 proc t {name cmd {show 0}} {
   global passed failed
@@ -25,13 +27,14 @@ proc t {name cmd {show 0}} {
     incr passed; puts [format "ok    %-28s %4d s" $name $dt]
   }
   verdict_write tests/$name [expr {!$rc}] "$dt s, log $log"
+  lappend ::budget [list $name $dt]
   flush stdout
   return [expr {!$rc}]
 }
 # every core: the runs are seeded one by one, so how they are split over processes changes no figure
 set jobs [exec nproc]
 # the fits run the Makefile's seed set (FIT_SEED0, FIT_RUNS): the design is sized from it, in CI as in make
-set M "make BLOCK=comparator RUNS=$runs FIT_JOBS=$jobs JOBS=$jobs"
+set M "make BLOCK=comparator RUNS=$runs FIT_JOBS=$jobs JOBS=$jobs FORM=short"
 
 # -- a wrong or missing kit is reported as nokit by every step, and fails ------------------------------
 # wrong: PDK=nokit (a kit name this machine lacks); missing: PDK_ROOT=.../nokit (no kit folder)
@@ -70,7 +73,7 @@ t croon_check "tclsh tests/croon_check.tcl" 1
 # the MIM perimeter decision from each side of its limit
 t mim_check "tclsh tests/mim_check.tcl" 1
 # the fit's sigmas against another simulation and extraction (charge transient, constant-current Vt)
-t mismatch_indep "tclsh tests/mismatch_indep.tcl -selftest && tclsh tests/mismatch_indep.tcl -dir build/mismatch -out build/tests/indep -jobs $jobs" 1
+t mismatch_indep "tclsh tests/mismatch_indep.tcl -selftest && tclsh tests/mismatch_indep.tcl -dir build/mismatch -out build/tests/indep -jobs $jobs -runs $mc_runs" 1
 t sizing    "$M sizing && cat build/sizing/comparator.tcl build/sizing/sizing.md" 1
 # one design: CI's sizes equal the committed ones (the main job's), first tried on planted differences
 t one_design "tclsh tests/one_design.tcl" 1
@@ -96,17 +99,25 @@ t postsim   "$M postsim" 0
 t plots_repro "tclsh tests/plots_repro.tcl" 1
 # the sizing's offset prediction against the transistor-level Monte Carlo, on both decks
 t offset_prediction "tclsh tests/offset_prediction.tcl" 1
-# the offset figure against another method: a slow ramp of decisions against the bisection, seeds 1..3
+# the offset figure against another method: a slow ramp of decisions against the flow's bisection, seeds 1..3
 t offset_ramp "tclsh tests/offset_ramp.tcl" 1
-# the resolved decision time and glitch against the waveforms read afresh, the energy against supply charge
-t comparator_indep "tclsh tests/comparator_indep.tcl" 1
-# the comparator's noise, kickback and memory rows, each against another method's bench at every corner and view;
+# a bisection ending at its window's edge says it found no threshold: the comparator with crossed outputs, the
+# window's gate from each side
+t nothreshold "tclsh tests/nothreshold.tcl -jobs $jobs" 1
+# the resolved decision time and glitch against the flow's waveforms read afresh (every view and corner), the
+# energy against supply charge and the common-mode walks against a staircase (tt and the smallest margin)
+t comparator_indep "tclsh tests/comparator_indep.tcl -form short -jobs $jobs" 1
+# the comparator's noise, kickback and memory rows, each against another method's bench in each view at tt and the row's smallest margin;
 # the comparisons first tried on planted figures (no simulation), then on the real ones and theirs
 t comparator_rows "tclsh tests/comparator_rows.tcl -selftest && tclsh tests/comparator_rows.tcl -jobs $jobs" 1
 # CI's datasheet (40 runs) goes to build/: blocks/comparator/datasheet.md is the main job's
 t datasheet "$M datasheet DATASHEET=build/tests/datasheet.md && head -40 build/tests/datasheet.md"
+# every Monte Carlo row's 95 % upper bound of sigma against a direct calculation, as the check and the datasheet print it
+t mc_bound "tclsh tests/mc_bound.tcl -form short -datasheet build/tests/datasheet.md" 1
 
 # -- planted faults: each must be caught by its own check ----------------------------------------
+# minwidth: the pair at the kit's minimum width; its offset sigma is some 30 mV, so some runs lie past the
+# bisection's +/-60 mV window: the row fails, counting them as runs with no threshold
 t fault_minwidth [string map [list @RUNS@ $mc_runs] {
   F=build/faults/minwidth; rm -rf $F; mkdir -p $F
   tclsh blocks/mismatch/size.tcl -fit build/mismatch/fit.tcl -target 3 -minwidth -out $F/sizing/comparator.tcl || exit 1
@@ -123,7 +134,15 @@ foreach f {noring short open missize spacing liwidth liwidth_min lispace lispace
   t fault_$f "tclsh tests/faults/run_layout_fault.tcl $f" 1
 }
 # -- the specification check last: every figure, and every deliverable by the evidence this run wrote
-t check     "tclsh flow/check.tcl" 1
-puts "total [expr {[clock seconds]-$t00}] s"
+t check     "tclsh flow/check.tcl -form short" 1
+# the budget table: every test's seconds, the largest first, and the total (CI has 60 minutes on 2 cores)
+set total [expr {[clock seconds]-$t00}]
+puts "== budget ([exec nproc] cores) =="
+puts [format "%-28s %6s %6s" test seconds share]
+foreach b [lsort -integer -decreasing -index 1 $budget] {
+  lassign $b n dt
+  puts [format "%-28s %6d %5.1f%%" $n $dt [expr {$total ? 100.0*$dt/$total : 0}]]
+}
+puts [format "%-28s %6d  (%d:%02d)" total $total [expr {$total/60}] [expr {$total%60}]]
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -11,6 +11,8 @@
 #    the limit passes with no UNMET entry.
 # 3. deliverables (tests/cases/spec/deliv): judged by verdict files only; evidence missing, saying
 #    fail, or half of it, keeps the deliverable in the UNMET list.
+#    Then a bisection with no threshold at one item alone (a sigma row beside 40 good runs, a max row with
+#    no figure), and the short form: items past the limit inside it fail, outside it are not judged.
 # 4. rows out of reach and the release (tests/cases/spec/attempts): two attempts (release refused),
 #    three with the analysis (allowed, printed as out of reach with its best figure, its miss failing
 #    nothing), three and another unmet row (refused), three without the analysis (refused), a
@@ -131,6 +133,56 @@ foreach {id where x} $one {
     check $ok [format "one item %-10s exit %d, %s" $id $got_rc $say]
     if {!$ok} { puts $out }
 }
+
+# no threshold: a bisection that ended at its window's edge (FIG name_nothreshold) at one item alone fails the
+# row there and only there, naming it, whatever the runs that did find one say; the twins pass
+foreach {id where nlines} {thr_one {sch tt} 10 thr_at {} 10 thrmax_one {pex ss} 10 thrmax_at {} 10} {
+    set f $B/$id.spec
+    set h [open $f w]
+    foreach l [split $spec_text \n] { if {[string match "\{$id *" $l]} { puts $h $l } }
+    close $h
+    lassign [chk -spec $f {*}$corners_args] got_rc out
+    set lines [rowlines $out $id]
+    set failing [lmap l $lines {if {[lindex $l 3] ne "pass"} {lrange $l 0 1} else continue}]
+    set um [unmet_lines $out]
+    if {$where eq ""} {
+        set ok [expr {$got_rc == 0 && [llength $lines] == $nlines && ![llength $failing] && ![llength $um]}]
+        set say "all $nlines pass"
+    } else {
+        set tl [lsearch -regexp -inline [split $out \n] "^$id\\s+[lindex $where 0]\\s+[lindex $where 1]\\s"]
+        set ok [expr {$got_rc == 1 && [llength $lines] == $nlines && $failing eq [list $where] && [llength $um] == 1
+                      && [string match "$id: no threshold found at $where (1 of *" [lindex $um 0]]
+                      && [string match "*no threshold found in 1 of*" $tl]}]
+        set say "fails at [join $failing {, }] only; UNMET: [lindex $um 0]"
+    }
+    check $ok [format "no threshold %-10s exit %d, %s" $id $got_rc $say]
+    if {!$ok} { puts $out }
+}
+
+# the short form (-form short): the corners of SHORT_walk (tt ss ff) and, for pex, SHORT_walk_pex (tt ss).
+# An item past its limit inside the short form fails it; one outside it (sf, or ff of pex) is not judged;
+# a release is never judged on the short form
+foreach {id where nlines} {max_one {pex ss} 5 min_one {sch ff} 5 absp_one {} 5 runs_one {} 5 max_at {} 5} {
+    set f $B/$id.spec
+    set h [open $f w]
+    foreach l [split $spec_text \n] { if {[string match "\{$id *" $l]} { puts $h $l } }
+    close $h
+    lassign [chk -spec $f {*}$corners_args -form short] got_rc out
+    set lines [rowlines $out $id]
+    set items [lmap l $lines {lrange $l 0 1}]
+    set failing [lmap l $lines {if {[lindex $l 3] ne "pass"} {lrange $l 0 1} else continue}]
+    set plan_ok [expr {$items eq {{sch tt} {sch ss} {sch ff} {pex tt} {pex ss}}}]
+    if {$where eq ""} {
+        set ok [expr {$got_rc == 0 && $plan_ok && ![llength $failing]}]
+    } else {
+        set ok [expr {$got_rc == 1 && $plan_ok && $failing eq [list $where]}]
+    }
+    check $ok [format "short form %-9s exit %d, judged at %s; failing: %s" $id $got_rc [join $items {, }] \
+        [expr {[llength $failing] ? [join $failing {, }] : "none"}]]
+    if {!$ok} { puts $out }
+}
+lassign [chk -release -form short -spec $C/attempts/three/case.spec -results $C/corners/results -blocks $C/corners/blocks -verdicts $C/deliv/verdicts] r out
+check [expr {$r == 1 && [string match "*judged by a whole check of the full form*" $out]}] "release on the short form: exit $r (expected 1, refused)"
 
 # ---- 3. deliverables by their evidence
 set want {d_missing d_fail d_half d_half_missing d_word}

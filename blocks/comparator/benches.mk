@@ -17,3 +17,15 @@ CORNERS_noise    := tt ss ff
 CORNERS_kickback := tt ss ff
 CORNERS_memory   := tt ss ff
 VIEWS            := sch pex
+# The short form (FORM=short: what CI runs, tests/run.tcl): every row at tt and the two extremes in both
+# views, the offset Monte Carlo at the specification's 40 runs at those corners and, in the schematic, on the
+# other model deck; sf, fs and the other deck's post-layout run stay in make. The benches' own short
+# settings (flow/tb.tcl tb::form) are in their testbenches: tb_cmrange's upward walk ends at 1.2 V (0.1 V past
+# the comp_vcm_max limit), tb_memory bisects in 9 steps (39 uV, a ninth of the comp_memory limit) and scans
+# the reset in 4 ns, then 0.5 ns steps (the comp_treset limit is 10 ns), tb_noise places 25 decisions on each
+# level of its S-curve (the comp_noise limit stays three standard errors above the figure).
+SHORT_offset     := tt ss ff tt-ngspice
+SHORT_offset_pex := tt ss ff
+SHORT_decision   := tt ss ff
+SHORT_energy     := tt ss ff
+SHORT_cmrange    := tt ss ff

@@ -6,7 +6,9 @@ S {}
 E {}
 T {Comparator common-mode range, second method: a staircase in continuous operation} 0 -420 0 0 0.4 0.4 {}
 T {Not a flow bench: tests/comparator_indep.tcl runs it against tb_cmrange. One long transient per direction:
-vcm (a PWL the control script writes) steps 10 mV every 50 ns (two clock cycles), down from 0.9 V or up from 0.91 V;
+vcm (a PWL the control script writes) steps 10 mV every 50 ns (two clock cycles), down from 0.9 V to 0.4 V or up from
+0.91 V to the scan's upper end (the supply; in the short form 1.2 V, as tb_cmrange); the settings vdn0/ndn and
+vup0/vtopmv (mV) start and end each staircase elsewhere (the test runs them across tb_cmrange's ends only);
 the differential input is +1 mV in the first cycle of each step and -1 mV in the second. The clock runs
 on; nothing is reset between decisions but by the comparator's own reset phase. The test reads the
 waveforms (wave_dn, wave_up) and judges each decision by comp_tdec and comp_glitch itself.} 0 -380 0 0 0.25 0.25 {}
@@ -48,22 +50,23 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l122 lab=outn}
 C {gnd.sym} 1200 30 0 0 {name=l123 lab=GND}
 C {code_shown.sym} 0 140 0 0 {name=MODELS only_toplevel=true value="tcleval([tb::models 0])"}
 C {code_shown.sym} 0 220 0 0 {name=PARAMS only_toplevel=true value="tcleval(.param vdd=[tb::vdd])"}
-C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::sets vddmv [expr round([tb::vdd]*1000)]])"}
+C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::sets vdn0 [tb::opt vdn0 900] ndn [tb::opt ndn 51] vup0 [tb::opt vup0 910] vtopmv [tb::opt vtopmv [tb::form [expr round([tb::vdd]*1000)] [expr min(1200, round([tb::vdd]*1000))]]]])"}
 C {code_shown.sym} 1200 -400 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
-* down: 0.9 V to 0.40 V (51 steps); up: 0.91 V to the supply
-let nup = ($vddmv - 910)/10 + 1
-let tdn = 51*50e-9
+* down: ndn steps from vdn0 (mV; by default 0.9 V to 0.40 V, 51 steps); up: from vup0 to vtopmv (by default
+* 0.91 V to the supply; 1.2 V in the short form, as tb_cmrange)
+let nup = ($vtopmv - $vup0)/10 + 1
+let tdn = $ndn*50e-9
 let tup = nup*50e-9
 * the staircase: vcm holds each value for 50 ns and moves 10 mV in 100 ps, during reset
-let n = 51
+let n = $ndn
 let pw = vector(4*n)
 let i = 0
 while i < n
   let pw[4*i] = i*50e-9 + 0.1e-9
-  let pw[4*i+1] = 0.9 - 0.01*i
+  let pw[4*i+1] = $vdn0/1000 - 0.01*i
   let pw[4*i+2] = (i+1)*50e-9
-  let pw[4*i+3] = 0.9 - 0.01*i
+  let pw[4*i+3] = $vdn0/1000 - 0.01*i
   let i = i + 1
 end
 let pw[0] = 0
@@ -76,9 +79,9 @@ let pw = vector(4*n)
 let i = 0
 while i < n
   let pw[4*i] = i*50e-9 + 0.1e-9
-  let pw[4*i+1] = 0.91 + 0.01*i
+  let pw[4*i+1] = $vup0/1000 + 0.01*i
   let pw[4*i+2] = (i+1)*50e-9
-  let pw[4*i+3] = 0.91 + 0.01*i
+  let pw[4*i+3] = $vup0/1000 + 0.01*i
   let i = i + 1
 end
 let pw[0] = 0

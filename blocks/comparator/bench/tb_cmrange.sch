@@ -6,11 +6,13 @@ S {}
 E {}
 T {Comparator input common-mode range} 0 -420 0 0 0.4 0.4 {}
 T {Scan vcm in 10 mV steps with +/-1 mV differential (0.28 LSB of the 10-bit, 3.6 Vpp-diff range): down from
-0.9 V to 0 V and up from 0.91 V to the supply, each walk stopping at its first failing point. A vcm passes
+0.9 V to 0 V and up from 0.91 V to the supply, each walk stopping at its first failing point. The short form
+(CI) ends the upward walk at 1.2 V, 0.1 V above the comp_vcm_max limit: the supply is far from any failure
+(none up to it at any corner), and the walk is the bench's costliest part. A vcm passes
 when both decisions resolve (the right output above avdd/2 and the other below it from then on) within
 the spec limit comp_tdec of the clk edge and the losing output's glitch stays below comp_glitch.
 vcm_min/vcm_max: the ends of the passing range around 0.9 V; *_found 1 where the walk found a failing
-point, 0 where it reached 0 V or the supply (then the figure is the scan's end, not a limit).} 0 -380 0 0 0.25 0.25 {}
+point, 0 where it reached 0 V or the scan's upper end (then the figure is the scan's end, not a limit).} 0 -380 0 0 0.25 0.25 {}
 T {The comparator bench: avdd from the corner's supply, clk high = evaluate (12 ns of a 25 ns period,
 rising at 1 ns so the first reset starts from a settled operating point), vinp/vinn = vcm +/- vid/2
 (the control script alters vcm, vp and vn), each output loaded by 20 fF: one sky130_fd_sc_hd flop input plus 10 um of wire, what the SAR logic presents.
@@ -52,9 +54,11 @@ C {gnd.sym} 1060 30 0 0 {name=l123 lab=GND}
 C {code_shown.sym} 0 140 0 0 {name=MODELS only_toplevel=true value="tcleval([tb::models 0])"}
 C {code_shown.sym} 0 220 0 0 {name=PARAMS only_toplevel=true value="tcleval(.param vdd=[tb::vdd] vcm=0.9 tclk=25n)"}
 C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::controls comp_tdec comp_glitch]
-[tb::sets vddmv [expr round([tb::vdd]*1000)]])"}
+[tb::sets vddmv [expr round([tb::vdd]*1000)] vtopmv [tb::form [expr round([tb::vdd]*1000)] [expr min(1200, round([tb::vdd]*1000))]]])"}
 C {code_shown.sym} 1200 -400 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
+* only the vectors the measurements read are kept (an extracted view has some 350 nodes)
+save v(clk) v(outp) v(outn) v(avdd)
 * vcm in integer millivolts (no rounding drift over 180 steps); vddmv: the corner's supply, mV
 let lomv = 900
 let himv = 900
@@ -70,7 +74,7 @@ foreach dir 0 1
   else
     let m = 910
     let dmv = 10
-    let mend = $vddmv
+    let mend = $vtopmv
   end
   let inside = 1
   while inside > 0
@@ -83,7 +87,9 @@ foreach dir 0 1
       alter vp dc = $&hv
       let hv = -$vid/2
       alter vn dc = $&hv
-      tran 20p 12.9n
+      * the time step capped at 50 ps, not at the 20 ps print step: the truncation-error control sets it
+      * through each decision (pex, tt: the same walks, tdec within 15 ps at 1 mV, 0.5 ps at the 10 ns edge; 2.3x faster)
+      tran 20p 12.9n 0 50p
       let vh = v(avdd)[0]/2
       let tclk = 0
       let tr = 0
@@ -158,6 +164,8 @@ let vlo = lomv/1000
 let vhi = himv/1000
 echo \\"FIG vcm_min $&vlo\\"
 echo \\"FIG vcm_max $&vhi\\"
+let vtop = $vtopmv/1000
+echo \\"FIG vcm_scan_top $&vtop\\"
 echo \\"FIG vcm_min_found $&minfound\\"
 echo \\"FIG vcm_max_found $&maxfound\\"
 echo \\"FIG tdec_at_vcm_min $&tdlo\\"

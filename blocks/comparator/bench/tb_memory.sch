@@ -8,14 +8,18 @@ T {Comparator memory and minimum reset time} 0 -620 0 0 0.4 0.4 {}
 T {Memory: the decision threshold after a strong decision of the other sign less the threshold after one of the
 same sign. Two clock cycles from the operating point: a strong decision (vid = -100 mV or +100 mV), a reset of
 the time under test, then the test decision, read 3 ns after its edge (outp - outn). The threshold of the test
-decision (where outp wins) is found by bisection, 10 steps over +/-10 mV (19.5 uV), after each sign:
+decision (where outp wins) is found by bisection over +/-10 mV, 10 steps (19.5 uV; the short form 9: 39 uV, a ninth of
+the comp_memory limit), after each sign (FIG memory_res: the resolution of the memory, twice a threshold's half-interval):
 memory = threshold(after -100 mV) - threshold(after +100 mV), in mV: positive when the comparator leans towards
 its last decision (hysteresis), negative when it leans away. FIG memory is |memory| at the reset the clocking plan
 guarantees (the comp_treset limit), the row comp_memory's figure; its sign is in FIG memory_T at that reset.
-Minimum reset: the reset time scanned down from that limit in 2 ns steps to the first failing step (|memory| above
-the comp_memory limit; 0 ns counts as failing), then in 0.1 ns steps down from 1.9 ns above it. FIG treset is the shortest reset time for
+Minimum reset: the reset time scanned down from that limit in coarse steps (2 ns; the short form 4 ns) to the first failing step (|memory| above
+the comp_memory limit; 0 ns counts as failing), then in fine steps (FIG treset_step: 0.1 ns; the short form 0.5 ns,
+for a limit of 10 ns) down from one fine step below the last passing coarse step. FIG treset is the shortest reset time for
 which every scanned reset time at or above it passes (ns); 99 when the limit itself fails. When nothing failed
-down to 0.1 ns the scan end is reported: FIG treset 0.1 with FIG treset_found 0 (no limit found). Every scanned
+down to one fine step the scan end is reported: FIG treset (that step) with FIG treset_found 0 (no limit found). A
+bisection whose decisions all went one way found no threshold in its window: that reset fails, and at the nominal
+reset neither row has a figure (FIG memory_nothreshold, treset_nothreshold). Every scanned
 point writes FIG memory_T, thm_T and thp_T (T the reset time in ns; the two thresholds in mV): tests/comparator_rows.tcl holds them
 against tb_memory_ramp (continuous operation, a slow ramp) at the nominal, the reported and the first failing
 reset time.} 0 -580 0 0 0.2 0.2 {}
@@ -61,7 +65,7 @@ the comparator resets). Settings reach the bench through tcleval attributes (flo
 C {code_shown.sym} 0 440 0 0 {name=MODELS only_toplevel=true value="tcleval([tb::models 0])"}
 C {code_shown.sym} 0 520 0 0 {name=PARAMS only_toplevel=true value="tcleval(.param vdd=[tb::vdd] vcm=0.9 cload=20f)"}
 C {code_shown.sym} 600 440 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::controls comp_memory comp_treset]
-[tb::sets vdd [tb::vdd]])"}
+[tb::sets vdd [tb::vdd] nbis [tb::form 10 9] kcoarse [tb::form 20 40] kstep [tb::form 1 5]])"}
 C {code_shown.sym} 1300 -600 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
 * reset times in tenths of a ns (integers: the scan's names carry no rounding)
@@ -80,11 +84,14 @@ while phase < 2
   let tstop = 0.2e-9 + per + 3e-9
   let th = vector(2)
   let j = 0
+  let edge = 0
   foreach s -1 1
     let lo = -0.01
     let hi = 0.01
+    let nup = 0
+    let ndn = 0
     let it = 0
-    while it < 10
+    while it < $nbis
       let mid = (lo + hi)/2
       let a = $s*0.05
       let na = -a
@@ -97,11 +104,17 @@ while phase < 2
       let d = v(outp)[last] - v(outn)[last]
       if d gt 0
         let hi = mid
+        let ndn = ndn + 1
       else
         let lo = mid
+        let nup = nup + 1
       end
       destroy all
       let it = it + 1
+    end
+    * every decision one way: no threshold inside the window (the edge is not a figure)
+    if (nup eq 0) | (ndn eq 0)
+      let edge = 1
     end
     let th[j] = (lo + hi)/2*1000
     let j = j + 1
@@ -110,50 +123,71 @@ while phase < 2
   let trn = k/10
   let thm = th[0]
   let thp = th[1]
-  echo \\"FIG memory_$&trn $&mem\\"
-  echo \\"FIG thm_$&trn $&thm\\"
-  echo \\"FIG thp_$&trn $&thp\\"
+  if edge = 0
+    echo \\"FIG memory_$&trn $&mem\\"
+    echo \\"FIG thm_$&trn $&thm\\"
+    echo \\"FIG thp_$&trn $&thp\\"
+  else
+    echo \\"FIG memory_nothreshold_$&trn 1\\"
+  end
   if k = k0
     let amem = abs(mem)
-    echo \\"FIG memory $&amem\\"
-  end
-  let bad = abs(mem) gt lim
-  if phase = 0
-    if bad gt 0
-      if k = k0
-        let treset = 99
-        let phase = 2
-      else
-        let kf = k
-        let k = kf + 19
-        let phase = 1
-      end
+    if edge = 0
+      echo \\"FIG memory $&amem\\"
     else
-      if k le 20
-        let kf = 0
-        let k = 19
-        let phase = 1
-      else
-        let k = k - 20
-      end
+      * no threshold at the nominal reset: neither row has a figure, the scan stops
+      echo \\"FIG memory_nothreshold 1\\"
+      echo \\"FIG treset_nothreshold 1\\"
+      let phase = 3
     end
-  else
-    if bad gt 0
-      let treset = (k + 1)/10
-      let phase = 2
-    else
-      if k = kf + 1
-        let treset = k/10
-        let phase = 2
-        if kf = 0
-          let found = 0
+  end
+  * a reset below the nominal one with no threshold in the window fails (its memory is past the window)
+  let bad = (abs(mem) gt lim) | (edge gt 0)
+  * phase 3: stopped (no threshold at the nominal reset)
+  if phase < 3
+    if phase = 0
+      if bad gt 0
+        if k = k0
+          let treset = 99
+          let phase = 2
+        else
+          let kf = k
+          let k = kf + $kcoarse - $kstep
+          let phase = 1
         end
       else
-        let k = k - 1
+        if k le $kcoarse
+          let kf = 0
+          let k = k - $kstep
+          let phase = 1
+        else
+          let k = k - $kcoarse
+        end
+      end
+    else
+      if bad gt 0
+        let treset = (k + $kstep)/10
+        let phase = 2
+      else
+        if k = kf + $kstep
+          let treset = k/10
+          let phase = 2
+          if kf = 0
+            let found = 0
+          end
+        else
+          let k = k - $kstep
+        end
       end
     end
   end
 end
-echo \\"FIG treset $&treset\\"
-echo \\"FIG treset_found $&found\\"
+let mres = 20/2^$nbis
+let tstep = $kstep/10
+echo \\"FIG memory_res $&mres\\"
+echo \\"FIG treset_step $&tstep\\"
+if phase = 2
+  echo \\"FIG treset $&treset\\"
+  echo \\"FIG treset_found $&found\\"
+end
 .endc"}

@@ -17,7 +17,10 @@ Each decision starts from the reset operating point: clk rises at 50 ps; the noi
 sensitivity of tb_noise_isf has vanished well before); the decision is the sign of outp - outn at that decision time
 (FIG tread, ns after the edge). S-curve: the noise-free threshold (bisection), then 5 levels at -2 .. 2 guessed sigma,
 6 decisions each (the guess: the density over a window of a quarter of the decision time), a probit fit, then 6 levels
-at mu +/- (0.8, 1.2, 1.6) sigma (near +/-1.57 sigma, where a decision tells most about sigma), RUNS decisions each. A probit fit (Fisher scoring; erf by Abramowitz and Stegun 7.1.26)
+at mu +/- (0.8, 1.2, 1.6) sigma (near +/-1.57 sigma, where a decision tells most about sigma), RUNS decisions each
+(the short form: 25, 180 decisions in all: the fewest that keep the comp_noise limit three standard errors above
+the figure at its worst corner: the standard error goes as one over the root of the decisions, 9.4 % of the figure
+at 270 (schematic, ss: 0.546 +/- 0.051 mV, 3.8 of them below the limit), 11.5 % at 180). A probit fit (Fisher scoring; erf by Abramowitz and Stegun 7.1.26)
 of all decisions gives mu and sigma: FIG noise = sigma, mV rms (the offset mu subtracted; negative if outp won less
 often at higher input), FIG noise_se its standard error, FIG noise_mu the offset (mV), FIG ndec the decisions and
 FIG unresolved those with |outp - outn| < 1 mV at the read.} 0 -720 0 0 0.2 0.2 {}
@@ -146,7 +149,7 @@ control script rewrites). Settings reach the bench through tcleval attributes (f
 C {code_shown.sym} 0 1000 0 0 {name=MODELS only_toplevel=true value="tcleval([tb::models 0])"}
 C {code_shown.sym} 0 1080 0 0 {name=PARAMS only_toplevel=true value="tcleval(.param vdd=[tb::vdd] vcm=0.9 cload=20f)"}
 C {code_shown.sym} 600 1000 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::controls comp_noise]
-[tb::sets tempc [lindex [tb::corner] 1] vdd [tb::vdd]])"}
+[tb::sets tempc [lindex [tb::corner] 1] vdd [tb::vdd] nlev [tb::form $::tb(runs) 25]])"}
 C {code_shown.sym} 1400 -760 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
 * --- 1. the pair's channel thermal noise at the integration-phase operating point (replica) ---
@@ -177,6 +180,8 @@ alter @vnp[pwl] = [ 0 0 1 0 ]
 alter @vnn[pwl] = [ 0 0 1 0 ]
 let lo = -0.002
 let hi = 0.002
+let nup = 0
+let ndn = 0
 let it = 0
 while it < 12
   let mid = (lo + hi)/2
@@ -184,149 +189,157 @@ while it < 12
   alter vp dc = $&hv
   let hv = -mid/2
   alter vn dc = $&hv
-  tran 10p 5n
+  * a sign at 5 ns: the step capped at 50 ps, not at the print step (the decision time below keeps 10 ps)
+  tran 10p 5n 0 50p
   let last = length(v(outp)) - 1
   let d = v(outp)[last] - v(outn)[last]
   if d gt 0
     let hi = mid
+    let ndn = ndn + 1
   else
     let lo = mid
+    let nup = nup + 1
   end
   destroy all
   let it = it + 1
 end
-let mu0 = (lo + hi)/2
-let hv = (mu0 + 0.0005)/2
-alter vp dc = $&hv
-let hv = -(mu0 + 0.0005)/2
-alter vn dc = $&hv
-tran 10p 5n
-let vh = $vdd/2
-meas tran tcross when v(outp)=vh rise=1
-set tcs = \\"$&tcross\\"
-destroy all
-* the read time: where the 0.5 mV decision crosses avdd/2; tdec counts from the edge
-let tread = $tcs
-let tdec = tread - te
-let tdecns = tdec*1e9
-echo \\"FIG tread $&tdecns\\"
-* --- 3. the S-curve ---
-let tw = 0.7*tdec
-let np = floor((tw + ts)/ts) + 2
-let jj = vector(2*np)
-let ev = (jj - 2*floor(jj/2)) eq 0
-let kk = floor(jj/2)
-let mz = (kk gt 0) & (kk lt np - 1)
-let tpw = te - ts + ts*kk
-let na = sqrt(sden/2/(2*ts))
-let twns = tw*1e9
-echo \\"FIG window $&twns\\"
-* pass 2 at +/-(0.8, 1.2, 1.6) sigma: around +/-1.57 sigma, where a decision says most about sigma
-let zs = vector(6)
-let zs[0] = -1.6
-let zs[1] = -1.2
-let zs[2] = -0.8
-let zs[3] = 0.8
-let zs[4] = 1.2
-let zs[5] = 1.6
-let nl = 11
-let xv = 0*vector(nl)
-let kv = 0*vector(nl)
-let nv = 0*vector(nl)
-let nun = 0
-let sg0 = sqrt(sden/(2*tdec/4))
-let sg = sg0
-let mu = mu0
-let sg0mv = sg0*1000
-echo \\"FIG noise_guess $&sg0mv\\"
-setseed $seed0
-let pass = 1
-let lv = 0
-while pass < 3
-  let lend = 5 + 6*(pass - 1)
-  while lv < lend
+* every decision one way: no threshold inside the window, no S-curve to place (the edge is not a figure)
+let nothr = (nup eq 0) | (ndn eq 0)
+echo \\"FIG noise_nothreshold $&nothr\\"
+if nothr = 0
+  let mu0 = (lo + hi)/2
+  let hv = (mu0 + 0.0005)/2
+  alter vp dc = $&hv
+  let hv = -(mu0 + 0.0005)/2
+  alter vn dc = $&hv
+  tran 10p 5n
+  let vh = $vdd/2
+  meas tran tcross when v(outp)=vh rise=1
+  set tcs = \\"$&tcross\\"
+  destroy all
+  * the read time: where the 0.5 mV decision crosses avdd/2; tdec counts from the edge
+  let tread = $tcs
+  let tdec = tread - te
+  let tdecns = tdec*1e9
+  echo \\"FIG tread $&tdecns\\"
+  * --- 3. the S-curve ---
+  let tw = 0.7*tdec
+  let np = floor((tw + ts)/ts) + 2
+  let jj = vector(2*np)
+  let ev = (jj - 2*floor(jj/2)) eq 0
+  let kk = floor(jj/2)
+  let mz = (kk gt 0) & (kk lt np - 1)
+  let tpw = te - ts + ts*kk
+  let na = sqrt(sden/2/(2*ts))
+  let twns = tw*1e9
+  echo \\"FIG window $&twns\\"
+  * pass 2 at +/-(0.8, 1.2, 1.6) sigma: around +/-1.57 sigma, where a decision says most about sigma
+  let zs = vector(6)
+  let zs[0] = -1.6
+  let zs[1] = -1.2
+  let zs[2] = -0.8
+  let zs[3] = 0.8
+  let zs[4] = 1.2
+  let zs[5] = 1.6
+  let nl = 11
+  let xv = 0*vector(nl)
+  let kv = 0*vector(nl)
+  let nv = 0*vector(nl)
+  let nun = 0
+  let sg0 = sqrt(sden/(2*tdec/4))
+  let sg = sg0
+  let mu = mu0
+  let sg0mv = sg0*1000
+  echo \\"FIG noise_guess $&sg0mv\\"
+  setseed $seed0
+  let pass = 1
+  let lv = 0
+  while pass < 3
+    let lend = 5 + 6*(pass - 1)
+    while lv < lend
+      if pass = 1
+        let z = lv - 2
+        let nd = 6
+      else
+        let z = zs[lv - 5]
+        let nd = $nlev
+      end
+      let x = mu + z*sg
+      let hv = x/2
+      alter vp dc = $&hv
+      let hv = -x/2
+      alter vn dc = $&hv
+      let m = 0
+      let k1 = 0
+      while m < nd
+        let pwp = ev*tpw + (1 - ev)*mz*na*sgauss(jj)
+        let pwn = ev*tpw + (1 - ev)*mz*na*sgauss(jj)
+        alter @vnp[pwl] = [ $&pwp ]
+        alter @vnn[pwl] = [ $&pwn ]
+        tran 10p $&tread
+        let last = length(v(outp)) - 1
+        let d = v(outp)[last] - v(outn)[last]
+        if d gt 0
+          let k1 = k1 + 1
+        end
+        if abs(d) lt 0.001
+          let nun = nun + 1
+        end
+        destroy all
+        let m = m + 1
+      end
+      let xv[lv] = x
+      let kv[lv] = k1
+      let nv[lv] = nd
+      let lv = lv + 1
+    end
+    * probit fit of P(outp wins) = Phi(a + b x) over the levels so far, by Fisher scoring
+    let b = 1/sg
+    let a = -mu*b
+    let used = nv gt 0
+    let ns = nv + (1 - used)
+    let itf = 0
+    while itf < 25
+      let eta = a + b*xv
+      let u = eta/sqrt(2)
+      let au = abs(u)
+      let t = 1/(1 + 0.3275911*au)
+      let erfa = 1 - t*(0.254829592 + t*(-0.284496736 + t*(1.421413741 + t*(-1.453152027 + t*1.061405429))))*exp(-au*au)
+      let p = 0.5 + 0.5*erfa*u/(au + 1e-30)
+      let p = 1e-9 + (1 - 2e-9)*p
+      let phi = exp(-eta*eta/2)/sqrt(2*pi) + 1e-30
+      let w = used*ns*phi*phi/(p*(1 - p))
+      let zw = eta + (kv/ns - p)/phi
+      let s0 = mean(w)*nl
+      let s1 = mean(w*xv)*nl
+      let s2 = mean(w*xv*xv)*nl
+      let t0 = mean(w*zw)*nl
+      let t1 = mean(w*xv*zw)*nl
+      let det = s0*s2 - s1*s1
+      let a = (s2*t0 - s1*t1)/det
+      let b = (s0*t1 - s1*t0)/det
+      let itf = itf + 1
+    end
+    let sg = 1/b
+    let mu = -a/b
+    let sesg = sqrt(s0/det)/(b*b)
+    * a pass-1 fit that went astray (too few decisions) leaves the guess for the placement of pass 2
     if pass = 1
-      let z = lv - 2
-      let nd = 6
-    else
-      let z = zs[lv - 5]
-      let nd = $runs
-    end
-    let x = mu + z*sg
-    let hv = x/2
-    alter vp dc = $&hv
-    let hv = -x/2
-    alter vn dc = $&hv
-    let m = 0
-    let k1 = 0
-    while m < nd
-      let pwp = ev*tpw + (1 - ev)*mz*na*sgauss(jj)
-      let pwn = ev*tpw + (1 - ev)*mz*na*sgauss(jj)
-      alter @vnp[pwl] = [ $&pwp ]
-      alter @vnn[pwl] = [ $&pwn ]
-      tran 10p $&tread
-      let last = length(v(outp)) - 1
-      let d = v(outp)[last] - v(outn)[last]
-      if d gt 0
-        let k1 = k1 + 1
+      if (sg lt 0.2*sg0) | (sg gt 5*sg0)
+        let sg = sg0
+        let mu = mu0
       end
-      if abs(d) lt 0.001
-        let nun = nun + 1
-      end
-      destroy all
-      let m = m + 1
     end
-    let xv[lv] = x
-    let kv[lv] = k1
-    let nv[lv] = nd
-    let lv = lv + 1
+    let pass = pass + 1
   end
-  * probit fit of P(outp wins) = Phi(a + b x) over the levels so far, by Fisher scoring
-  let b = 1/sg
-  let a = -mu*b
-  let used = nv gt 0
-  let ns = nv + (1 - used)
-  let itf = 0
-  while itf < 25
-    let eta = a + b*xv
-    let u = eta/sqrt(2)
-    let au = abs(u)
-    let t = 1/(1 + 0.3275911*au)
-    let erfa = 1 - t*(0.254829592 + t*(-0.284496736 + t*(1.421413741 + t*(-1.453152027 + t*1.061405429))))*exp(-au*au)
-    let p = 0.5 + 0.5*erfa*u/(au + 1e-30)
-    let p = 1e-9 + (1 - 2e-9)*p
-    let phi = exp(-eta*eta/2)/sqrt(2*pi) + 1e-30
-    let w = used*ns*phi*phi/(p*(1 - p))
-    let zw = eta + (kv/ns - p)/phi
-    let s0 = mean(w)*nl
-    let s1 = mean(w*xv)*nl
-    let s2 = mean(w*xv*xv)*nl
-    let t0 = mean(w*zw)*nl
-    let t1 = mean(w*xv*zw)*nl
-    let det = s0*s2 - s1*s1
-    let a = (s2*t0 - s1*t1)/det
-    let b = (s0*t1 - s1*t0)/det
-    let itf = itf + 1
-  end
-  let sg = 1/b
-  let mu = -a/b
-  let sesg = sqrt(s0/det)/(b*b)
-  * a pass-1 fit that went astray (too few decisions) leaves the guess for the placement of pass 2
-  if pass = 1
-    if (sg lt 0.2*sg0) | (sg gt 5*sg0)
-      let sg = sg0
-      let mu = mu0
-    end
-  end
-  let pass = pass + 1
+  let nmv = sg*1000
+  let semv = sesg*1000
+  let mumv = mu*1000
+  let ndec = mean(nv)*nl
+  echo \\"FIG noise $&nmv\\"
+  echo \\"FIG noise_se $&semv\\"
+  echo \\"FIG noise_mu $&mumv\\"
+  echo \\"FIG ndec $&ndec\\"
+  echo \\"FIG unresolved $&nun\\"
 end
-let nmv = sg*1000
-let semv = sesg*1000
-let mumv = mu*1000
-let ndec = mean(nv)*nl
-echo \\"FIG noise $&nmv\\"
-echo \\"FIG noise_se $&semv\\"
-echo \\"FIG noise_mu $&mumv\\"
-echo \\"FIG ndec $&ndec\\"
-echo \\"FIG unresolved $&nun\\"
 .endc"}

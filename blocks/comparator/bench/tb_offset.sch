@@ -6,10 +6,16 @@ S {}
 E {}
 T {Comparator input-referred offset, Monte Carlo} 0 -420 0 0 0.4 0.4 {}
 T {Over the kit's mismatch models (section *_mm): run k draws with seed seed0+k. Each run's offset is found by
-bisection of the differential input (11 steps over +/-60 mV: 59 uV resolution), one decision per step, read
+bisection of the differential input (11 steps over +/-60 mV: 59 uV resolution; 60 mV is 20 times the comp_offset
+limit, so that the sigma of a design that misses the limit is still measured: the minimum-width sizing's 15 mV),
+one decision per step, read
 5 ns after the clk edge: 2.4x the slowest resolved decision at 1 uV (2.1 ns, ss post-layout; tb_decision),
 and within the 10 ns the SAR logic allows (comp_tdec). A read counts as resolved when one output is above
-avdd/2 and the other below; offset_unresolved counts the reads that were not (the row comp_unresolved: 0).} 0 -380 0 0 0.25 0.25 {}
+avdd/2 and the other below; offset_unresolved counts the reads that were not (the row comp_unresolved: 0).
+A run whose decisions all went one way found no threshold inside the window (its bisection ended at an edge):
+it writes no offset, only FIG offset_nothreshold_seed (its seed); FIG offset_nothreshold counts them, and any
+fails the row (flow/check.tcl). The window's half-width is the setting owin (mV, default 60; the resolution is
+2 owin / 2^11).} 0 -380 0 0 0.25 0.25 {}
 T {The comparator bench: avdd from the corner's supply, clk high = evaluate (12 ns of a 25 ns period,
 rising at 1 ns so the first reset starts from a settled operating point), vinp/vinn = vcm +/- vid/2
 (the control script alters vp and vn), each output loaded by 20 fF: one sky130_fd_sc_hd flop input plus 10 um of wire, what the SAR logic presents.
@@ -50,19 +56,27 @@ C {lab_pin.sym} 1060 -30 0 0 {name=l122 lab=outn}
 C {gnd.sym} 1060 30 0 0 {name=l123 lab=GND}
 C {code_shown.sym} 0 140 0 0 {name=MODELS only_toplevel=true value="tcleval([tb::models 1])"}
 C {code_shown.sym} 0 220 0 0 {name=PARAMS only_toplevel=true value="tcleval(.param vdd=[tb::vdd] vcm=0.9 tclk=25n)"}
-C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::controls])"}
+C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::controls]
+[tb::sets owin [tb::opt owin 60]])"}
 C {code_shown.sym} 1200 -400 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
+* only the vectors the read needs are kept (an extracted view has some 350 nodes)
+save v(outp) v(outn) v(avdd)
 * read time: 5 ns after the clk edge (1 ns + half the 50 ps rise), 2.4x the slowest resolved decision at 1 uV
 let tread = 1.025e-9 + 5e-9
 let unres = 0
+let nothr = 0
 let run = 0
 while run < $runs
   let seed = $seed0 + run
   setseed $&seed
   reset
-  set lo = -0.06
-  set hi = 0.06
+  let wv = -$owin/1000
+  set lo = \\"$&wv\\"
+  let wv = $owin/1000
+  set hi = \\"$&wv\\"
+  let nup = 0
+  let ndn = 0
   let it = 0
   while it < 11
     let mid = ($lo + $hi)/2
@@ -71,7 +85,10 @@ while run < $runs
     let hv = -mid/2
     alter vn dc = $&hv
     set midv = \\"$&mid\\"
-    tran 10p $&tread
+    * the time step is capped at 50 ps, not at the 10 ps print step: the truncation-error control sets it
+    * through the regeneration (over seeds 1..40 at tt, 10 of 40 schematic and 3 of 40 extracted offsets moved
+    * by one bisection step, 59 uV, and sigma by 0.2 % and 0.1 %, against a 10 ps cap; 3.3x faster)
+    tran 10p $&tread 0 50p
     let last = length(v(outp)) - 1
     let vh = v(avdd)[0]/2
     let d = v(outp)[last] - v(outn)[last]
@@ -91,15 +108,24 @@ while run < $runs
     end
     if d > 0
       set hi = $midv
+      let ndn = ndn + 1
     else
       set lo = $midv
+      let nup = nup + 1
     end
     destroy all
     let it = it + 1
   end
-  let os = ($lo + $hi)/2*1000
-  echo \\"FIG offset $&os\\"
+  * every decision one way: the threshold lies at or beyond the window's edge; the edge is not a figure
+  if (nup eq 0) | (ndn eq 0)
+    let nothr = nothr + 1
+    echo \\"FIG offset_nothreshold_seed $&seed\\"
+  else
+    let os = ($lo + $hi)/2*1000
+    echo \\"FIG offset $&os\\"
+  end
   let run = run + 1
 end
 echo \\"FIG offset_unresolved $&unres\\"
+echo \\"FIG offset_nothreshold $&nothr\\"
 .endc"}

@@ -47,6 +47,18 @@ foreach view $views {
         }
         lappend lines "points_none 57"
         if {!($view eq "pex" && $c eq "fs")} { lappend lines "points_none_n 128" }
+        # no threshold: a sigma row over 40 runs everywhere, where at sch tt a 41st run's bisection found
+        # none (thr_one; thr_at: none anywhere); a max row with no figure at pex ss, only its count of
+        # runs without a threshold (thrmax_one; thrmax_at: a figure there)
+        foreach suffix {one at} {
+            foreach v [scaled [expr {2.5/3}]] { lappend lines "thr_$suffix [format %.10g $v]" }
+            lappend lines "thr_${suffix}_nothreshold [expr {$suffix eq "one" && $view eq "sch" && $c eq "tt" ? 1 : 0}]"
+            if {$suffix eq "one" && $view eq "pex" && $c eq "ss"} {
+                lappend lines "thrmax_${suffix}_nothreshold 1"
+            } else {
+                lappend lines "thrmax_$suffix 0.2" "thrmax_${suffix}_nothreshold 0"
+            }
+        }
         # out of reach: a figure that misses everywhere (the attempts cases)
         lappend lines "reach 55"
         set fh [open results/caseblk/$view/walk_$c.fig w]; puts $fh [join $lines \n]; close $fh

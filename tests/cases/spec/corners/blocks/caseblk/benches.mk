@@ -3,3 +3,6 @@
 BENCHES       := walk
 CORNERS_walk  := tt ss ff sf fs
 VIEWS         := sch pex
+# the short form (flow/check.tcl -form short): tt and the two extremes, the pex view at tt and ss only
+SHORT_walk    := tt ss ff
+SHORT_walk_pex := tt ss

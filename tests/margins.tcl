@@ -1,0 +1,47 @@
+# Where a second-method comparison runs: at tt and, for each specification row the bench measures, at the
+# corner where that row's margin is smallest (in the view compared, among the corners the flow ran). A tie
+# goes to a corner already picked (tt first), so one run serves every row it can. Sourced by the tests
+# that compare a reported figure with an independent simulation (tests/comparator_indep.tcl,
+# tests/comparator_rows.tcl); each prints what it picked and why.
+#   compare_corners BLOCK BENCH VIEW ?RESULTS? -> {corners reasons byrow}
+# corners: the picked corners, tt first; reasons: one line per row, "row: worst at CORNER (margin M)";
+# byrow: row -> the corners that row needs (tt and its own smallest margin).
+# A row with no figure at any corner picks nothing (the comparison then fails on the missing figure).
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow spec.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow stats.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow corners.tcl]
+
+proc compare_corners {block bench view {resdir build/results}} {
+  if {![info exists ::spec]} spec_read
+  # the corners the flow ran for this bench and view, in flow/corners.tcl's order
+  set ran {}
+  foreach c [dict keys $::corners] {
+    if {[file exists $resdir/$block/$view/${bench}_$c.fig]} { lappend ran $c }
+  }
+  set pick [expr {"tt" in $ran ? {tt} : {}}]
+  set reasons {}; set byrow [dict create]
+  foreach id $::spec_rows {
+    set r [dict get $::spec $id]
+    if {[dict get $r block] ne $block || [dict get $r bench] ne $bench} continue
+    set best {}
+    foreach c $ran {
+      set vals {}
+      set h [open $resdir/$block/$view/${bench}_$c.fig]
+      foreach l [split [read $h] \n] { if {[lindex $l 0] eq [dict get $r figure]} { lappend vals [lindex $l 1] } }
+      close $h
+      if {![llength $vals]} continue
+      lassign [stats::judge [dict get $r stat] [dict get $r limit] $vals] x m
+      lappend best [list $c $m]
+    }
+    if {![llength $best]} { lappend reasons "$id: no figure"; continue }
+    set mmin [tcl::mathfunc::min {*}[lmap b $best {lindex $b 1}]]
+    set at [lmap b $best {if {[lindex $b 1] <= $mmin + 1e-12} {lindex $b 0} else continue}]
+    set held [lmap c $at {if {$c in $pick} {set c} else continue}]
+    set c [expr {[llength $held] ? [lindex $held 0] : [lindex $at 0]}]
+    if {$c ni $pick} { lappend pick $c }
+    dict set byrow $id [lsort -unique [concat [expr {"tt" in $ran ? "tt" : ""}] $c]]
+    lappend reasons [format "%s: smallest margin at %s (%.4g %s)%s" $id $c $mmin [dict get $r unit] \
+        [expr {[llength $at] > 1 ? ", tied with [join [lsearch -all -inline -not -exact $at $c] {, }]" : ""}]]
+  }
+  list $pick $reasons $byrow
+}

@@ -17,9 +17,38 @@ comparator and the DAC unit capacitor from the fits, takes the comparator throug
 five corners (and its offset on the other model deck), layout, DRC, LVS, extraction and
 post-layout simulation, prints the spec table with the UNMET list and writes
 `blocks/mismatch/report.md`, `blocks/mismatch/sizing.md` and `blocks/comparator/datasheet.md`.
-`make test` runs the same chain at CI counts (40 Monte Carlo runs), the checks' just-past and
+`make test` runs the same chain in its short form (`FORM=short`), the checks' just-past and
 just-inside cases and the independent comparisons, and then plants faults that the spec, DRC and
-LVS checks must catch.
+LVS checks must catch. It closes with a budget table: each test's seconds, largest first, and the
+total (CI has 60 minutes on 2 cores; the comparator's suite takes about 20 of them).
+
+### The short form (CI) and the full set (make)
+
+Every row is judged in both: the short form keeps, for every row, tt and the two extremes (ss 125 C
+1.62 V, ff -40 C 1.98 V) in both views, and the offset Monte Carlo at the specification's 40 runs at
+those corners (and on the other model deck in the schematic). `make` adds sf and fs, the other deck's
+post-layout offset and the finer scans. Each bench's short settings are in its testbench
+(`flow/tb.tcl` `tb::form`) and each bench's short corners in `blocks/BLOCK/benches.mk` (`SHORT_BENCH`):
+
+| bench | full set (`make`) | short form (`make test`) |
+|---|---|---|
+| `tb_offset` | tt ss ff and tt-ngspice, both views, RUNS runs (100) | tt ss ff both views and tt-ngspice in the schematic, 40 runs |
+| `tb_decision`, `tb_energy` | tt ss ff sf fs | tt ss ff |
+| `tb_cmrange` | tt ss ff sf fs, walks up to the supply | tt ss ff, the upward walk ends at 1.2 V (0.1 V past `comp_vcm_max`; reported as the scan's end) |
+| `tb_noise` | tt ss ff, RUNS decisions a level of the S-curve | tt ss ff, 25 a level (the limit stays 3 standard errors above the figure at the worst corner) |
+| `tb_memory` | tt ss ff, bisection 10 steps (19.5 uV), reset scanned in 2 ns then 0.1 ns | tt ss ff, 9 steps (39 uV), 4 ns then 0.5 ns |
+| `tb_kickback`, `tb_smoke` | tt ss ff; tt | the same |
+
+The second-method comparisons run in each view at tt and at the corner where the row's margin is
+smallest (`tests/margins.tcl`); the decisions are re-read from the flow's own runs at every corner,
+and no simulation runs twice (`tests/offset_ramp.tcl` takes the flow's bisection, `make sim`'s).
+`flow/check.tcl -form short` judges the short form's corners; a release is judged on the full set.
+
+A bisection that ends at the edge of its window found no threshold: the bench writes no figure for it,
+only `FIG NAME_nothreshold` (how many runs), and the row fails saying so (`tests/nothreshold.tcl`: the
+comparator with its outputs crossed). Every Monte Carlo row prints, beside its sigma, the one-sided
+95 % upper confidence bound of sigma for its run count (chi-square, `flow/stats.tcl`); the datasheet
+shows it as σ95 and `tests/mc_bound.tcl` holds both against a direct calculation.
 
 `make` reproduces what is committed byte for byte: the reports, the sizing, the datasheet and every
 plot. The plots are drawn by gnuplot with no init files (`gnuplot -d`), and the extraction writes its
@@ -89,9 +118,9 @@ extraction (`blocks/comparator/benches.mk`).
 | bench | figures |
 |---|---|
 | `tb_decision` | `tdec`: the decision time at 1 mV, resolved: from the clk edge until the right output is above avdd/2 and the other below it from then on; `glitch`: the losing output's highest value while clk is high, at 1 mV and 1 uV (the SAR logic may act on either output the moment it rises); `tfirst`, the first crossing, beside it |
-| `tb_offset` | offset by bisection per Monte Carlo seed, each decision read 5 ns after the clk edge (2.4x the slowest resolved decision at 1 uV); `offset_unresolved` counts reads with no clear winner (must be 0) |
+| `tb_offset` | offset by bisection per Monte Carlo seed (11 steps over +/-60 mV, 59 uV), each decision read 5 ns after the clk edge (2.4x the slowest resolved decision at 1 uV); `offset_unresolved` counts reads with no clear winner (must be 0), `offset_nothreshold` the runs whose bisection ended at the window's edge (must be 0) |
 | `tb_energy` | energy per decision from avdd and from the two inverters that drive clk (as the logic will), over a whole cycle |
-| `tb_cmrange` | input common-mode range: walks of 10 mV from 0.9 V down to 0 V and up to the supply, each to its first point where a decision does not resolve within `comp_tdec` or glitches past `comp_glitch`; a walk that reaches the end reports the end, marked as no limit found |
+| `tb_cmrange` | input common-mode range: walks of 10 mV from 0.9 V down to 0 V and up to the supply (the short form: to 1.2 V), each to its first point where a decision does not resolve within `comp_tdec` or glitches past `comp_glitch`; a walk that reaches the end reports the end, marked as no limit found |
 
 Second measurements, each tried on planted errors (a figure doubled or halved, outputs swapped, a
 first crossing for a resolved one): `tests/comparator_indep.tcl` (tdec and glitch re-read from the
