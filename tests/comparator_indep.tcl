@@ -37,6 +37,11 @@ foreach {k v} $argv {
 set B [file normalize build/tests/comparator_indep]
 file delete -force $B
 file mkdir $B
+# the extracted view the flow made, where flow/sim.tcl looks for it under this run's BUILD
+if {[file exists build/comparator/pex/comparator_rc.spice]} {
+    file mkdir $B/comparator/pex
+    file copy -force build/comparator/pex/comparator_rc.spice $B/comparator/pex/
+}
 set fails 0
 proc check {ok what} { global fails; puts "[expr {$ok ? "ok  " : "FAIL"}] $what"; if {!$ok} { incr fails } }
 proc figs {f name} {

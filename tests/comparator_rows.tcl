@@ -218,6 +218,9 @@ if {!$opt(-selftest)} {
                 $n1 [fig $a noise_se] $n2 [expr {[num $n1] && [num $n2] && $n2 != 0 ? [format %.3f [expr {$n1/$n2}]] : "-"}] $noise_lo $noise_hi]
             set sw [fig $b sumw]
             check [expr {[num $sw] && abs($sw - 1) <= 0.05}] "$vc noise_isf: the ISF integrates to $sw (0.95..1.05)"
+            # a bisection of the reference that ended at its window's edge found no threshold: no comparison stands on it
+            check [expr {[fig $b noise_nothreshold] == 0 && [fig $b isf_nothreshold] == 0}] \
+                "$vc noise_isf: every bisection found its threshold (none at the noise-free threshold: [fig $b noise_nothreshold], slots without: [fig $b isf_nothreshold])"
             check [expr {[num [fig $a window]] && [num [fig $b window_end]] && [fig $a window] >= [fig $b window_end]}] \
                 "$vc noise: the noise window [fig $a window] ns outlasts the ISF (it ends at [fig $b window_end] ns)"
             check [expr {[num [fig $a unresolved]] && [fig $a unresolved] <= 0.02*[fig $a ndec]}] \

@@ -16,107 +16,156 @@
 # Before the real comparison the gate is tried on planted figures: the ramp's own offsets shifted
 # by the tolerance plus or less 0.001 mV each way (just past must fail, just inside pass), doubled,
 # halved, sign-flipped, and the seeds shifted by one (the ramp's list rotated), all of which must fail.
-# The bisection's figures are the flow's (make sim's tb_offset at tt, its first three seeds: CI runs no
-# simulation twice); the ramp runs here, in build/tests/offset_ramp.
-#   tclsh tests/offset_ramp.tcl      (exit 0 = pass; 3 = no kit; needs make sizing first)
+# The bisection's figures are the flow's (make sim's and make postsim's tb_offset, their first three seeds: CI
+# runs no simulation twice); the ramps run here, in build/tests/offset_ramp. Where: in each view at tt and at
+# the corner where comp_offset's margin is smallest (tests/margins.tcl). At the schematic's tt the ramp searches
+# on its own (1 mV steps over +/-24 mV, then 0.05 mV steps around its crossing), over seeds 1..3, and the gate
+# is first tried on the planted figures; elsewhere the fine ramp alone runs over 1 mV around the bisection's
+# offset (seeds 1..3 in the schematic; seed 1 in the extracted view, where a ramp costs some 20 s a seed), and
+# a clean ramp (one crossing up, none down) must place the threshold within the tolerance: a threshold off by
+# a factor of 2 or of the other sign leaves no crossing in the ramp, or one far off.
+#   tclsh tests/offset_ramp.tcl [-jobs 2]     (exit 0 = pass; 3 = no kit; needs make sim and make postsim first)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source flow/kit.tcl
 kit::need offset_ramp
+source tests/margins.tcl
+array set opt {-jobs 2}
+array set opt $argv
 set seed0 1; set runs 3
 set B [file normalize build/tests/offset_ramp]
 file delete -force $B
+file mkdir $B
+# the extracted view the flow made, where flow/sim.tcl looks for it under this run's BUILD
+if {[file exists build/comparator/pex/comparator_rc.spice]} {
+    file mkdir $B/comparator/pex
+    file copy -force build/comparator/pex/comparator_rc.spice $B/comparator/pex/
+}
 set tol [expr {120.0 / 2**11 + 0.05}]
 set fails 0
 proc check {ok line} {
     puts [format "%-4s %s" [expr {$ok ? "ok" : "FAIL"}] $line]
     if {!$ok} { incr ::fails }
 }
-# run one bench through the flow; its figures by name, each a list in seed order
-proc bench {b} {
-    set t0 [clock milliseconds]
-    set rc [catch {exec env BUILD=$::B tclsh flow/sim.tcl comparator $b sch tt $::seed0 $::runs 2>@1} out]
-    puts [format "%s  (%.0f s)" [string trim $out] [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    if {$rc} {
-        # a missing kit is reported by sim.tcl as nokit; pass its line and its exit code on
-        if {[regexp -line {^nokit: .*} $out l]} { puts $l; exit 3 }
-        puts "offset_ramp: tb_$b did not run"; exit 1
-    }
-    set h [open $::B/results/comparator/sch/${b}_tt.fig]; set figs {}
-    foreach l [split [read $h] \n] { if {[llength $l] == 2} { dict lappend figs {*}$l } }
-    close $h
-    return $figs
+proc figs {f} {
+    set d [dict create]
+    if {![file exists $f]} { return $d }
+    set h [open $f]; foreach l [split [read $h] \n] { if {[llength $l] == 2} { dict lappend d {*}$l } }; close $h
+    return $d
 }
-# the bisection's figures are the flow's own (make sim ran tb_offset at tt from seed 1): its first seeds
-set fo build/results/comparator/sch/offset_tt.fig
-set fd build/comparator/sim/sch/offset_tt/tb_offset.spice
-if {![file exists $fo] || ![file exists $fd]} { puts "offset_ramp: no offset run of the flow at sch tt ($fo; make sim first)"; exit 1 }
-set h [open $fd]; set t [read $h]; close $h
-if {![regexp -line {^set seed0 = (\d+)} $t -> s0] || $s0 != $seed0} { puts "offset_ramp: the flow's offset run starts at seed [expr {[info exists s0] ? $s0 : "?"}], not $seed0"; exit 1 }
-set h [open $fo]; set bis {}
-foreach l [split [read $h] \n] { if {[llength $l] == 2} { dict lappend bis {*}$l } }
-close $h
-if {[dict exists $bis offset_nothreshold_seed]} {
-    foreach sd [dict get $bis offset_nothreshold_seed] {
-        if {$sd < $seed0 + $runs} { puts "offset_ramp: the flow's bisection found no threshold for seed $sd"; exit 1 }
+# the flow's bisection at VIEW CORNER: its first $runs offsets (seeds seed0..), or an error
+proc flow_offsets {view corner} {
+    set fo build/results/comparator/$view/offset_$corner.fig
+    set fd build/comparator/sim/$view/offset_$corner/tb_offset.spice
+    if {![file exists $fo] || ![file exists $fd]} { error "no offset run of the flow at $view $corner ($fo)" }
+    set h [open $fd]; set t [read $h]; close $h
+    if {![regexp -line {^set seed0 = (\d+)} $t -> s0] || $s0 != $::seed0} { error "the flow's offset run at $view $corner does not start at seed $::seed0" }
+    set d [figs $fo]
+    if {[dict exists $d offset_nothreshold_seed]} {
+        foreach sd [dict get $d offset_nothreshold_seed] {
+            if {$sd < $::seed0 + $::runs} { error "the flow's bisection at $view $corner found no threshold for seed $sd" }
+        }
+    }
+    if {![dict exists $d offset] || [llength [dict get $d offset]] < $::runs} { error "fewer than $::runs offsets at $view $corner" }
+    lrange [dict get $d offset] 0 [expr {$::runs - 1}]
+}
+# where: tt and comp_offset's smallest margin, per view
+set plan {}
+foreach view {sch pex} {
+    lassign [compare_corners comparator offset $view] cs why
+    puts "$view offset: compared at [join $cs {, }] ([join $why {; }])"
+    if {![llength $cs]} { check 0 "$view: no offset figures of the flow (make sim / make postsim first)" }
+    foreach c $cs {
+        if {[catch {flow_offsets $view $c} bis]} { check 0 "$view $c: $bis"; continue }
+        set full [expr {$view eq "sch" && $c eq "tt"}]
+        if {$view ne "sch"} { set bis [lrange $bis 0 0] }
+        lappend plan [list $view $c $full $bis]
     }
 }
-if {[dict exists $bis offset]} { dict set bis offset [lrange [dict get $bis offset] 0 [expr {$runs - 1}]] }
-puts "tb_offset: the flow's run at sch tt, its first $runs seeds ($seed0..[expr {$seed0 + $runs - 1}])"
-set ramp [bench offramp]
-# the same draws need the same models section and the same comparator netlist in both benches
-# (compared word by word: xschem wraps the long device lines at different places in each)
-proc deck {b} {
-    set f [expr {$b eq "offset" ? $::fd : "$::B/comparator/sim/sch/${b}_tt/tb_$b.spice"}]
+# the ramps, -jobs at a time
+set cmds {}
+foreach p $plan {
+    lassign $p view c full bis
+    set sets [expr {$full ? "" : "-set around '[join [lmap x $bis {format %.6g $x}]]'"}]
+    lappend cmds "BUILD=$B tclsh flow/sim.tcl comparator offramp $view $c $seed0 [llength $bis] $sets > $B/offramp_${view}_$c.log 2>&1"
+}
+set lanes {}
+for {set j 0} {$j < $opt(-jobs)} {incr j} {
+    set mine {}; for {set k $j} {$k < [llength $cmds]} {incr k $opt(-jobs)} { lappend mine [lindex $cmds $k] }
+    if {[llength $mine]} { lappend lanes "([join $mine {; }])" }
+}
+set t0 [clock seconds]
+catch {exec sh -c "[join $lanes { & }] & wait"}
+puts "ramps: [llength $cmds] runs on $opt(-jobs) processes ([expr {[clock seconds]-$t0}] s)"
+foreach f [glob -nocomplain $B/offramp_*.log] {
     set h [open $f]; set t [read $h]; close $h
+    # a missing kit is reported by sim.tcl as nokit; pass its line and its exit code on
+    if {[regexp -line {^nokit: .*} $t l]} { puts $l; exit 3 }
+}
+
+# the same draws need the same models section and the same comparator in both benches (compared word by
+# word: xschem wraps the long device lines at different places in each)
+proc deck {f} {
+    set h [open $f]; set t [read $h]; close $h
+    # an extracted view is included from a file (the flow's, or this run's copy of it): compare its text
+    while {[regexp -line {^\.include (\S+)$} $t -> inc]} {
+        set h [open $inc]; set it [read $h]; close $h
+        set t [string map [list ".include $inc" $it] $t]
+    }
     regsub -all {\s*\n\+\s*} $t " " t
     regsub -all {[ \t]+} $t " " t
-    list [regexp -all -inline -line {^\.lib .*$} $t] [regexp -inline {\.subckt comparator .*?\.ends} $t]
+    list [regexp -all -inline -line {^\.lib .*$} $t] [regexp -inline {\.subckt comparator(_pex)? .*?\.ends} $t]
 }
-lassign [deck offset] lib1 dut1
-lassign [deck offramp] lib2 dut2
-check [expr {$lib1 eq $lib2 && [llength $lib1] == 1 && [string match *_mm [lindex $lib1 0]] && $dut1 eq $dut2 && $dut1 ne ""}] \
-    "same models and comparator in both benches: [join $lib2]"
-# the ramps themselves: one crossing upwards and none down on each, and one figure per seed
-foreach f {rises_coarse falls_coarse rises falls offset_coarse offset} {
-    if {![dict exists $ramp $f]} { dict set ramp $f {} }
-}
-set clean 1
-foreach up [concat [dict get $ramp rises_coarse] [dict get $ramp rises]] { if {$up != 1} { set clean 0 } }
-foreach dn [concat [dict get $ramp falls_coarse] [dict get $ramp falls]] { if {$dn != 0} { set clean 0 } }
-check [expr {$clean && [llength [dict get $ramp rises]] == $runs}] \
-    "ramps clean: rises [dict get $ramp rises_coarse] / [dict get $ramp rises], falls [dict get $ramp falls_coarse] / [dict get $ramp falls] (coarse / fine, per seed)"
-set b [expr {[dict exists $bis offset] ? [dict get $bis offset] : {}}]
-set r [dict get $ramp offset]
-
 # the gate: as many figures as seeds on each side, and every seed within the tolerance
 proc agree {b r} {
-    if {[llength $b] != $::runs || [llength $r] != $::runs} { return 0 }
+    if {[llength $b] != [llength $r] || ![llength $b]} { return 0 }
     foreach x $b y $r { if {abs($y - $x) > $::tol} { return 0 } }
     return 1
 }
-set planted [list \
-    "bisection + tol + 0.001 mV (past)" [lmap x $b {expr {$x + $tol + 0.001}}] 0 \
-    "bisection - tol - 0.001 mV (past)" [lmap x $b {expr {$x - $tol - 0.001}}] 0 \
-    "bisection + tol - 0.001 mV (inside)" [lmap x $b {expr {$x + $tol - 0.001}}] 1 \
-    "bisection - tol + 0.001 mV (inside)" [lmap x $b {expr {$x - $tol + 0.001}}] 1 \
-    "ramp doubled"                        [lmap y $r {expr {2.0 * $y}}] 0 \
-    "ramp halved"                         [lmap y $r {expr {$y / 2.0}}] 0 \
-    "ramp sign-flipped"                   [lmap y $r {expr {-$y}}] 0 \
-    "ramp seeds shifted by one"           [concat [lrange $r 1 end] [lindex $r 0]] 0]
-foreach {what r2 expect} $planted {
-    set got [agree $b $r2]
-    check [expr {$got == $expect}] [format "planted %-37s %s (expected %s)" $what \
-        [expr {$got ? "pass" : "fail"}] [expr {$expect ? "pass" : "fail"}]]
+foreach p $plan {
+    lassign $p view c full b
+    set vc "$view $c"
+    set ramp [figs $B/results/comparator/$view/offramp_$c.fig]
+    if {![dict size $ramp]} { check 0 "$vc: tb_offramp did not run (see $B/offramp_${view}_$c.log)"; continue }
+    lassign [deck build/comparator/sim/$view/offset_$c/tb_offset.spice] lib1 dut1
+    lassign [deck $B/comparator/sim/$view/offramp_$c/tb_offramp.spice] lib2 dut2
+    check [expr {$lib1 eq $lib2 && [llength $lib1] == 1 && [string match *_mm [lindex $lib1 0]] && $dut1 eq $dut2 && $dut1 ne ""}] \
+        "$vc: same models and comparator in both benches: [join $lib2]"
+    # the ramps themselves: one crossing upwards and none down on each, and one figure per seed
+    foreach f {rises_coarse falls_coarse rises falls offset_coarse offset} {
+        if {![dict exists $ramp $f]} { dict set ramp $f {} }
+    }
+    set clean 1
+    foreach up [concat [dict get $ramp rises_coarse] [dict get $ramp rises]] { if {$up != 1} { set clean 0 } }
+    foreach dn [concat [dict get $ramp falls_coarse] [dict get $ramp falls]] { if {$dn != 0} { set clean 0 } }
+    check [expr {$clean && [llength [dict get $ramp rises]] == [llength $b] && (!$full || [llength [dict get $ramp rises_coarse]] == $runs)}] \
+        "$vc: ramps clean: rises [dict get $ramp rises_coarse] / [dict get $ramp rises], falls [dict get $ramp falls_coarse] / [dict get $ramp falls] ([expr {$full ? "coarse / fine" : "fine, around the bisection's"}], per seed)"
+    set r [dict get $ramp offset]
+    if {$full} {
+        set planted [list \
+            "bisection + tol + 0.001 mV (past)" [lmap x $b {expr {$x + $tol + 0.001}}] 0 \
+            "bisection - tol - 0.001 mV (past)" [lmap x $b {expr {$x - $tol - 0.001}}] 0 \
+            "bisection + tol - 0.001 mV (inside)" [lmap x $b {expr {$x + $tol - 0.001}}] 1 \
+            "bisection - tol + 0.001 mV (inside)" [lmap x $b {expr {$x - $tol + 0.001}}] 1 \
+            "ramp doubled"                        [lmap y $r {expr {2.0 * $y}}] 0 \
+            "ramp halved"                         [lmap y $r {expr {$y / 2.0}}] 0 \
+            "ramp sign-flipped"                   [lmap y $r {expr {-$y}}] 0 \
+            "ramp seeds shifted by one"           [concat [lrange $r 1 end] [lindex $r 0]] 0]
+        foreach {what r2 expect} $planted {
+            set got [agree $b $r2]
+            check [expr {$got == $expect}] [format "planted %-37s %s (expected %s)" $what \
+                [expr {$got ? "pass" : "fail"}] [expr {$expect ? "pass" : "fail"}]]
+        }
+    }
+    # the real comparison, seed by seed
+    set s $seed0
+    foreach x $b y $r {
+        set d [expr {$x ne "" && $y ne "" ? $y - $x : "nan"}]
+        check [expr {$d ne "nan" && abs($d) <= $tol}] [format "%s seed %d: bisection %9.4f mV  ramp %9.4f mV  ramp - bisection %+.4f mV (|d| <= %.4f)" \
+            $vc $s $x $y $d $tol]
+        incr s
+    }
+    check [agree $b $r] "$vc: ramp against bisection, [llength $b] seed[expr {[llength $b] > 1 ? "s" : ""}]: [expr {[agree $b $r] ? "agree" : "disagree"}]"
 }
-# the real comparison, seed by seed
-set s $seed0
-foreach x $b y $r {
-    set d [expr {$x ne "" && $y ne "" ? $y - $x : "nan"}]
-    check [expr {$d ne "nan" && abs($d) <= $tol}] [format "seed %d: bisection %9.4f mV  ramp %9.4f mV  ramp - bisection %+.4f mV (|d| <= %.4f)" \
-        $s $x $y $d $tol]
-    incr s
-}
-check [agree $b $r] "ramp against bisection, $runs seeds: [expr {[agree $b $r] ? "agree" : "disagree"}]"
 puts "offset_ramp: $fails failed"
 exit [expr {$fails > 0}]

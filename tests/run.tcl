@@ -14,12 +14,15 @@ file delete -force $::verdict_root/tests
 set passed 0; set failed 0; set t00 [clock seconds]; set budget {}
 # show: print the whole log (spec table, UNMET list, fit summary), not just the verdict
 proc t {name cmd {show 0}} {
-  global passed failed
   set log build/tests/$name.log
   set t0 [clock seconds]
   set rc [catch {exec bash -c "$cmd" >& $log}]
+  t_done $name $log $rc [expr {[clock seconds]-$t0}] $show
+}
+# a test has ended: its verdict, its line (and its log when asked or when it failed), its seconds
+proc t_done {name log rc dt show} {
+  global passed failed
   set fh [open $log]; set out [read $fh]; close $fh
-  set dt [expr {[clock seconds]-$t0}]
   if {$show || $rc} { puts [string trimright $out] }
   if {$rc} {
     incr failed; puts [format "FAIL  %-28s %4d s   (log: %s)" $name $dt $log]
@@ -30,6 +33,35 @@ proc t {name cmd {show 0}} {
   lappend ::budget [list $name $dt]
   flush stdout
   return [expr {!$rc}]
+}
+# independent tests side by side, as many at a time as there are cores (each has its own run folder and
+# its own log); each prints as it ends. TESTS: a list of {name cmd show}.
+proc tpool {tests} {
+  set queue $tests; set ::prun 0
+  while {[llength $queue] || $::prun} {
+    while {$::prun < $::jobs && [llength $queue]} {
+      lassign [lindex $queue 0] name cmd show
+      set queue [lrange $queue 1 end]
+      set log build/tests/$name.log
+      # the pipe carries the exit status only; the test's output goes to its log
+      set ch [open [list |bash -c "( $cmd ) > $log 2>&1; echo \$?"] r]
+      fconfigure $ch -blocking 0
+      set ::pbuf($ch) ""
+      fileevent $ch readable [list tpool_end $ch $name $log [clock seconds] $show]
+      incr ::prun
+    }
+    vwait ::ptick
+  }
+}
+proc tpool_end {ch name log t0 show} {
+  append ::pbuf($ch) [read $ch]
+  if {![eof $ch]} return
+  catch {close $ch}
+  set rc [string trim $::pbuf($ch)]
+  unset ::pbuf($ch)
+  incr ::prun -1
+  t_done $name $log [expr {$rc eq "0" ? 0 : 1}] [expr {[clock seconds]-$t0}] $show
+  set ::ptick 1
 }
 # every core: the runs are seeded one by one, so how they are split over processes changes no figure
 set jobs [exec nproc]
@@ -49,7 +81,7 @@ t nokit {
            "tclsh flow/sim.tcl comparator offset sch tt-ngspice" "tclsh tests/bench_interactive.tcl" \
            "tclsh blocks/mismatch/size_dac.tcl -fit tests/cases/fit_mim_combined.tcl -out build/tests/nokit/dac.tcl" \
            "tclsh tests/mismatch_indep.tcl -dir build/tests/nokit -out build/tests/nokit/indep" \
-           "tclsh tests/corner_labels.tcl" "tclsh tests/bench_equiv.tcl" "tclsh tests/offset_ramp.tcl" \
+           "tclsh tests/corner_labels.tcl" "tclsh tests/bench_equiv.tcl" "tclsh tests/offset_ramp.tcl" "tclsh tests/nothreshold.tcl" \
            "tclsh tests/faults/run_layout_fault.tcl noring"; do
     for e in PDK=nokit PDK_ROOT=$PWD/build/tests/nokit; do
       out=$(env $e $c 2>&1); rc=$?
@@ -100,7 +132,7 @@ t plots_repro "tclsh tests/plots_repro.tcl" 1
 # the sizing's offset prediction against the transistor-level Monte Carlo, on both decks
 t offset_prediction "tclsh tests/offset_prediction.tcl" 1
 # the offset figure against another method: a slow ramp of decisions against the flow's bisection, seeds 1..3
-t offset_ramp "tclsh tests/offset_ramp.tcl" 1
+t offset_ramp "tclsh tests/offset_ramp.tcl -jobs $jobs" 1
 # a bisection ending at its window's edge says it found no threshold: the comparator with crossed outputs, the
 # window's gate from each side
 t nothreshold "tclsh tests/nothreshold.tcl -jobs $jobs" 1
@@ -128,16 +160,19 @@ t fault_minwidth [string map [list @RUNS@ $mc_runs] {
 }]
 # each with its twin: DRC width and spacing on li1, met2, met3 and met4 5 nm under the kit's minimum and
 # at it; one pin renamed while the others match (LVS over ports) and the pin's label redrawn
+# (each in its own run folder, build/faults/NAME: they run side by side, one a core)
+set faults {}
 foreach f {noring short open missize spacing liwidth liwidth_min lispace lispace_min m2width m2width_min
            m2space m2space_min m3width m3width_min m3space m3space_min m4width m4width_min m4space m4space_min
            ringgap ringgap_0 lvswide lvswide_in pinrename pinrename_none pairwide pairswap} {
-  t fault_$f "tclsh tests/faults/run_layout_fault.tcl $f" 1
+  lappend faults [list fault_$f "tclsh tests/faults/run_layout_fault.tcl $f" 1]
 }
+tpool $faults
 # -- the specification check last: every figure, and every deliverable by the evidence this run wrote
 t check     "tclsh flow/check.tcl -form short" 1
 # the budget table: every test's seconds, the largest first, and the total (CI has 60 minutes on 2 cores)
 set total [expr {[clock seconds]-$t00}]
-puts "== budget ([exec nproc] cores) =="
+puts "== budget ([exec nproc] cores; the layout faults run side by side, one a core) =="
 puts [format "%-28s %6s %6s" test seconds share]
 foreach b [lsort -integer -decreasing -index 1 $budget] {
   lassign $b n dt

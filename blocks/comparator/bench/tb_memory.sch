@@ -68,6 +68,8 @@ C {code_shown.sym} 600 440 0 0 {name=SETTINGS only_toplevel=true value="tcleval(
 [tb::sets vdd [tb::vdd] nbis [tb::form 10 9] kcoarse [tb::form 20 40] kstep [tb::form 1 5]])"}
 C {code_shown.sym} 1300 -600 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
+* only the vectors the reads need are kept (an extracted view has some 350 nodes)
+save v(outp) v(outn) v(avdd)
 * reset times in tenths of a ns (integers: the scan's names carry no rounding)
 let lim = $lim_comp_memory
 let k0 = $lim_comp_treset*10
@@ -99,7 +101,9 @@ while phase < 2
       let nb = -b
       alter @vp[pwl] = [ 0 $&a $&tsw $&a $&tsw2 $&b 1 $&b ]
       alter @vn[pwl] = [ 0 $&na $&tsw $&na $&tsw2 $&nb 1 $&nb ]
-      tran 20p $&tstop
+      * the step capped at 50 ps, not at the 20 ps print step (pex, tt: the same thresholds at every reset but
+      * the first failing one, 4.65 against 4.73 mV there; 1.6x faster)
+      tran 20p $&tstop 0 50p
       let last = length(v(outp)) - 1
       let d = v(outp)[last] - v(outn)[last]
       if d gt 0

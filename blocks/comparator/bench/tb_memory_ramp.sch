@@ -60,6 +60,8 @@ C {code_shown.sym} 600 440 0 0 {name=SETTINGS only_toplevel=true value="tcleval(
 [tb::sets vdd [tb::vdd] treset [expr \{[info exists ::tb(treset)] ? $::tb(treset) : 10\}] center [expr \{[info exists ::tb(center)] ? $::tb(center) : 0\}] span [expr \{[info exists ::tb(span)] ? $::tb(span) : [spec_limit comp_memory]\}] ntests [expr \{[info exists ::tb(ntests)] ? $::tb(ntests) : 30\}]])"}
 C {code_shown.sym} 1300 -600 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
+* only the vectors the reads need are kept (an extracted view has some 350 nodes)
+save v(outp) v(outn)
 let tr = $treset*1e-9
 let c = $center/1000
 let sp = $span/1000
@@ -105,7 +107,8 @@ end
 alter @vp[pwl] = [ $&pv ]
 alter @vn[pwl] = [ $&nv ]
 let tstop = 0.2e-9 + ncyc*per
-tran 20p $&tstop
+* the step capped at 50 ps, not at the 20 ps print step (pex, tt, 1 ns reset: the same thresholds; 1.6x faster)
+tran 20p $&tstop 0 50p
 let d = v(outp) - v(outn)
 * read each test decision just before its clk falls; count losses and flips per sequence
 let lm = 0

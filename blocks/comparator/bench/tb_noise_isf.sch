@@ -10,7 +10,8 @@ random decisions. A differential pulse of A = 20 mV for dt = 25 ps (area A dt; 2
 in slot k, starting at te - dt + k dt, shifts the decision threshold by -A dt w(t_k): w is the comparator's impulse
 sensitivity function (ISF), its integral 1 when the slots cover it (a step of A everywhere shifts the threshold
 by A: FIG sumw, a check). The threshold of each slot: bisection, 9 steps over the noise-free threshold +/-4 mV
-(15.6 uV). Slots run from one before the edge until w has stayed below 2 % of its peak for 3 slots (at most up to the
+(15.6 uV); a bisection whose decisions all went one way found no threshold in its window (FIG noise_nothreshold for
+the noise-free one, FIG isf_nothreshold the slots: tests/comparator_rows.tcl fails on any). Slots run from one before the edge until w has stayed below 2 % of its peak for 3 slots (at most up to the
 0.5 mV decision time). White noise of one-sided density S (differential) then gives the decision noise
 sigma^2 = (S/2) integral(w^2 dt) = S/(2 T_eff), T_eff = 1/integral(w^2 dt): FIG noise (mV rms), FIG teff (ps), FIG
 window_end (ns after the edge, where w vanished). 1/f: the pair's 1/f density at 1 and 10 MHz (exponent from the
@@ -174,6 +175,8 @@ alter @vnp[pwl] = [ 0 0 1 0 ]
 alter @vnn[pwl] = [ 0 0 1 0 ]
 let lo = -0.002
 let hi = 0.002
+let nup = 0
+let ndn = 0
 let it = 0
 while it < 12
   let mid = (lo + hi)/2
@@ -181,17 +184,24 @@ while it < 12
   alter vp dc = $&hv
   let hv = -mid/2
   alter vn dc = $&hv
-  tran 10p 5n
+  * a sign at 5 ns: the step capped at 50 ps, not at the print step (the decision time below keeps 10 ps)
+  tran 10p 5n 0 50p
   let last = length(v(outp)) - 1
   let d = v(outp)[last] - v(outn)[last]
   if d gt 0
     let hi = mid
+    let ndn = ndn + 1
   else
     let lo = mid
+    let nup = nup + 1
   end
   destroy all
   let it = it + 1
 end
+* every decision one way: no threshold in the window (the edge is not a figure; the test fails the comparison)
+let nothr = (nup eq 0) | (ndn eq 0)
+echo \\"FIG noise_nothreshold $&nothr\\"
+let nslot = 0
 let mu0 = (lo + hi)/2
 let hv = (mu0 + 0.0005)/2
 alter vp dc = $&hv
@@ -229,6 +239,8 @@ while k < kmax
     alter @vnn[pwl] = [ 0 0 $&tk 0 $&t1 $&hn $&t2 $&hn $&t3 0 ]
     let lo = mu0 - 0.004
     let hi = mu0 + 0.004
+    let nup = 0
+    let ndn = 0
     let it = 0
     while it < 9
       let mid = (lo + hi)/2
@@ -236,16 +248,23 @@ while k < kmax
       alter vp dc = $&hv
       let hv = -mid/2
       alter vn dc = $&hv
-      tran 10p $&tread
+      * the step capped at 25 ps (a slot's width; the pulse edges are breakpoints), not at the 10 ps print step:
+      * pex, tt: noise 0.3255 against 0.3244 mV, the ISF's integral 0.998 against 0.995; 1.7x faster
+      tran 10p $&tread 0 25p
       let last = length(v(outp)) - 1
       let d = v(outp)[last] - v(outn)[last]
       if d gt 0
         let hi = mid
+        let ndn = ndn + 1
       else
         let lo = mid
+        let nup = nup + 1
       end
       destroy all
       let it = it + 1
+    end
+    if (nup eq 0) | (ndn eq 0)
+      let nslot = nslot + 1
     end
     let wk = (mu0 - (lo + hi)/2)/(amp*dt)
     let sumw = sumw + wk*dt
@@ -269,6 +288,7 @@ let teff = 1/sumw2*1e12
 let tendns = tend*1e9
 echo \\"FIG noise $&sig\\"
 echo \\"FIG sumw $&sumw\\"
+echo \\"FIG isf_nothreshold $&nslot\\"
 echo \\"FIG teff $&teff\\"
 echo \\"FIG window_end $&tendns\\"
 * 1/f over 7.8 kHz .. 1/(2 T_eff): S_fl(f) = sfl1 (1 MHz/f)^ef

@@ -10,11 +10,13 @@ another way. Each run (seed seed0+k: setseed, then reset) clocks consecutive dec
 rises one fixed step per decision (a staircase: the step is taken in the reset phase, 7 ns before each clk edge), so each
 decision starts from the one before, as in a SAR conversion. The threshold is where the decisions change sign, midway between
 the last input read low and the first read high. Two ramps: 1 mV a decision over +/-24 mV finds the crossing; 0.05 mV a decision
-over 2 mV around it measures it. Decisions are read 10 ns after the clk edge (evaluation lasts 12 ns). Per run it prints
+over 2 mV around it measures it (with the setting around, one offset per run in mV, the second ramp alone, over
+1 mV around that value). Decisions are read 10 ns after the clk edge (evaluation lasts 12 ns). Per run it prints
 FIG offset_coarse/offset (mV) and, per ramp, rises/falls: the sign changes up and down (one up and none down is a clean ramp).} 0 -380 0 0 0.25 0.25 {}
 T {The comparator bench: avdd from the corner's supply, clk high = evaluate (12 ns of a 25 ns period,
 rising at 1 ns so the first reset starts from a settled operating point), vinp/vinn = vcm +/- vid/2
-with vid = v(vst) + k v(vdv) at decision k (Bvid; the control script alters vst and vdv), each output loaded
+with vid = start + k step at decision k (Vp, Vn: PWL staircases the control script writes, each step taken in 10 ps,
+7 ns before the clk edge, so the solver has a breakpoint at every step), each output loaded
 by one sky130_fd_sc_hd flop input plus 10 um of wire (20 fF). Not a flow bench (not in benches.mk):
 tests/offset_ramp.tcl runs it.} 0 320 0 0 0.2 0.2 {}
 C {vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\}}
@@ -26,19 +28,10 @@ C {gnd.sym} 120 30 0 0 {name=l4 lab=GND}
 C {vsource.sym} 240 0 0 0 {name=Vclk value="pulse(0 \{vdd\} 1n 50p 50p 12n \{tclk\})"}
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=clk}
 C {gnd.sym} 240 30 0 0 {name=l6 lab=GND}
-C {vsource.sym} 120 -200 0 0 {name=Vst value=0}
-C {lab_pin.sym} 120 -230 0 0 {name=l24 lab=vst}
-C {gnd.sym} 120 -170 0 0 {name=l25 lab=GND}
-C {vsource.sym} 240 -200 0 0 {name=Vdv value=0}
-C {lab_pin.sym} 240 -230 0 0 {name=l26 lab=vdv}
-C {gnd.sym} 240 -170 0 0 {name=l27 lab=GND}
-C {bsource.sym} 360 -200 0 0 {name=Bvid VAR=V FUNC="v(vst) + v(vdv)*floor((time + 6n)/\{tclk\})" m=1}
-C {lab_pin.sym} 360 -230 0 0 {name=l28 lab=vid}
-C {gnd.sym} 360 -170 0 0 {name=l29 lab=GND}
-C {bsource.sym} 360 -100 0 0 {name=Bp VAR=V FUNC="v(vid)/2" m=1}
+C {vsource.sym} 360 -100 0 0 {name=Vp value="pwl(0 0 1 0)"}
 C {lab_pin.sym} 360 -130 0 0 {name=l7 lab=vinp}
 C {lab_pin.sym} 360 -70 0 0 {name=l8 lab=cmn}
-C {bsource.sym} 480 -100 0 0 {name=Bn VAR=V FUNC="-v(vid)/2" m=1}
+C {vsource.sym} 480 -100 0 0 {name=Vn value="pwl(0 0 1 0)"}
 C {lab_pin.sym} 480 -130 0 0 {name=l9 lab=vinn}
 C {lab_pin.sym} 480 -70 0 0 {name=l10 lab=cmn}
 C {vsource.sym} 420 60 0 0 {name=Vcm value=\{vcm\}}
@@ -63,7 +56,8 @@ C {gnd.sym} 1060 30 0 0 {name=l23 lab=GND}
 C {code_shown.sym} 0 140 0 0 {name=MODELS only_toplevel=true value="tcleval([tb::models 1])"}
 C {code_shown.sym} 0 220 0 0 {name=PARAMS only_toplevel=true value="tcleval(.param vdd=[tb::vdd] vcm=0.9 tclk=25n
 .csparam tclk=\{tclk\})"}
-C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::controls])"}
+C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::controls]
+[tb::sets nctr [llength [tb::opt around \{\}]] around [tb::opt around 0]])"}
 C {code_shown.sym} 1200 -400 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
 * tclk: the clock period, a vector from .csparam (one value for the clock, the staircase and the reads)
@@ -73,13 +67,43 @@ while run < $runs
   setseed $&seed
   reset
   * ramp 1: 49 decisions from -24 mV in 1 mV steps; ramp 2: 41 decisions in 0.05 mV steps from
-  * 1 mV below ramp 1's crossing (its crossing is within 0.5 mV of the threshold)
+  * 1 mV below ramp 1's crossing (its crossing is within 0.5 mV of the threshold). With the setting around
+  * (one offset per run, mV: where another method placed it) ramp 2 alone over 1 mV around that value.
   set start = -0.024
   set step = 0.001
   set n = 49
-  foreach pass 1 2
-    alter vst dc = $start
-    alter vdv dc = $step
+  set passes = ( 1 2 )
+  if $nctr > 0
+    let kk = run + 1
+    let s2 = $around[$&kk]/1000 - 0.0005
+    set start = \\"$&s2\\"
+    set step = 0.00005
+    set n = 21
+    set passes = 2
+  end
+  foreach pass $passes
+    * the staircase: vid = start + k step from k tclk - 6 ns (decision k's reset phase), a breakpoint at each step
+    let np = 2 + 4*($n - 1)
+    let pv = vector(np)
+    let pv[0] = 0
+    let pv[1] = $start/2
+    let ks = 1
+    while ks < $n
+      let tk = ks*tclk - 6n
+      let pv[4*ks - 2] = tk
+      let pv[4*ks - 1] = ($start + (ks - 1)*$step)/2
+      let pv[4*ks] = tk + 10p
+      let pv[4*ks + 1] = ($start + ks*$step)/2
+      let ks = ks + 1
+    end
+    let nv = pv
+    let ii = 0
+    while ii < np/2
+      let nv[2*ii + 1] = -pv[2*ii + 1]
+      let ii = ii + 1
+    end
+    alter @vp[pwl] = [ $&pv ]
+    alter @vn[pwl] = [ $&nv ]
     let tstop = 1n + $n*tclk
     set tstopv = \\"$&tstop\\"
     * the decisions are read from a 25 ps grid (linearize), the largest time step of the run
