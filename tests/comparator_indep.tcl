@@ -12,10 +12,12 @@
 #   common-mode range: tb_cmrange's walks of isolated decisions against tb_cmramp's staircase in
 #     continuous operation, judged here from its waveforms; the same ends within one 10 mV step. The
 #     staircases run across each end of the walks (50 mV either side, or to the walk's own end: 0 V or
-#     the scan's top), where the two must agree, not from 0.9 V.
+#     the scan's top), where the two must agree, not from 0.9 V. In the extracted view continuous operation
+#     costs minutes a staircase: there tb_cmends takes isolated decisions at each end (and one step beyond it
+#     where the walk failed), judged here from their waveforms, not by ngspice meas.
 # The decisions are read from the flow's own runs (build/comparator/sim/VIEW/decision_CORNER, every view
 # and corner make sim and make postsim ran: reading costs no simulation). The energy and the common-mode
-# range need a bench of their own (tb_energyq, tb_cmramp), run here in a folder of their own
+# range need a bench of their own (tb_energyq, tb_cmramp or tb_cmends), run here in a folder of their own
 # (BUILD=build/tests/comparator_indep) in each view at tt and at the corner where the row's margin is
 # smallest (tests/margins.tcl), in the form the flow ran (-form: the short form's scan end is tb_cmrange's).
 # Before the real comparisons, each is tried on planted cases that must fail: a figure doubled or
@@ -151,13 +153,31 @@ proc stairs {fig} {
     set u0 [expr {max(910, $hi - 50)}]; set uend [expr {$hif ? min($top, $hi + 50) : $top}]
     list vdn0 $d0 ndn [expr {($d0 - $dend)/10 + 1}] vup0 $u0 vtopmv $uend
 }
+# the extracted view's ends by isolated decisions judged here from their waveforms (tb_cmends): the ends
+# tb_cmrange reported, and one step beyond each where it found a failure
+proc ends {fig} {
+    lassign [lmap k {vcm_min vcm_min_found vcm_max vcm_max_found} {lindex [figs $fig $k] 0}] lo lof hi hif
+    if {![string is double -strict $lo] || ![string is double -strict $hi]} { return "" }
+    set lo [expr {round($lo*1000)}]; set hi [expr {round($hi*1000)}]
+    set pts [list $lo 1 $hi 1]
+    if {$lof} { lappend pts [expr {$lo - 10}] 0 }
+    if {$hif} { lappend pts [expr {$hi + 10}] 0 }
+    return $pts
+}
 set cmds {}
 dict for {k cs} $runs {
     lassign [split $k ,] view bench
     set other [dict get {energy energyq cmrange cmramp} $bench]
+    # continuous operation in an extracted view costs minutes a staircase: its ends by isolated decisions
+    if {$bench eq "cmrange" && $view ne "sch"} { set other cmends }
     foreach c $cs {
         set sets {}
-        if {$bench eq "cmrange"} {
+        if {$other eq "cmends"} {
+            set pts [ends $R/$view/cmrange_$c.fig]
+            if {$pts eq ""} { check 0 "common-mode $view $c: no tb_cmrange figures"; continue }
+            set sets [list -set vlist '[join [dict keys $pts]]']
+            puts "$view $c tb_cmends: vcm [join [dict keys $pts] {, }] mV"
+        } elseif {$bench eq "cmrange"} {
             set st [stairs $R/$view/cmrange_$c.fig]
             if {$st eq ""} { check 0 "common-mode $view $c: no tb_cmrange figures"; continue }
             foreach {n v} $st { lappend sets -set $n $v }
@@ -237,8 +257,50 @@ check [expr {![agree {0.63 1 1.8 0} $ex]}] "planted: vcm_min 20 mV off fails"
 check [expr {![agree {0.61 1 1.78 0} $ex]}] "planted: vcm_max 20 mV off fails"
 check [expr {![agree {1.8 1 0.61 0} $ex]}] "planted: vcm_min and vcm_max swapped fails"
 check [expr {![agree {0.61 1 1.8 1} $ex]}] "planted: a walk's found flag flipped fails"
+# the waveforms of one isolated decision (tb_cmends: t clk t outp t outn) -> {resolved glitch}, by decide
+proc wave6 {f} {
+    set h [open $f]; set out {}
+    foreach l [split [read $h] \n] { if {[llength $l] == 6} { lassign $l t c - p - n; lappend out [list $t $c $p $n] } }
+    close $h; return $out
+}
+proc isolated {f vdd sense} {
+    set w [wave6 $f]
+    set vh [expr {$vdd/2}]; set tclk ""; set prev ""
+    foreach s $w {
+        lassign $s t c
+        if {$prev ne "" && [lindex $prev 1] < $vh && $c >= $vh} { set tclk [xing [lindex $prev 0] [lindex $prev 1] $t $c $vh]; break }
+        set prev $s
+    }
+    if {$tclk eq ""} { return {99 99} }
+    decide [lmap s $w {list [lindex $s 0] [lindex $s 2] [lindex $s 3]}] $tclk $vh $sense
+}
+proc passes {dir m vdd {swap 0}} {
+    lassign [isolated $dir/wavep_$m $vdd [expr {$swap ? -1 : 1}]] r1 g1
+    lassign [isolated $dir/waven_$m $vdd [expr {$swap ? 1 : -1}]] r2 g2
+    list [expr {max($r1, $r2) <= $::limt && max($g1, $g2) <= $::limg}] [expr {max($r1, $r2)}] [expr {max($g1, $g2)}]
+}
 foreach view $opt(-views) {
-  foreach corner [expr {[dict exists $runs $view,cmrange] ? [dict get $runs $view,cmrange] : {}}] {
+  foreach corner [expr {[dict exists $runs $view,cmrange] && $view ne "sch" ? [dict get $runs $view,cmrange] : {}}] {
+    set vdd [lindex [dict get $::corners $corner] 2]
+    set run $B/comparator/sim/$view/cmends_$corner
+    set pts [ends $R/$view/cmrange_$corner.fig]
+    set first 1
+    foreach {m want} $pts {
+        if {![file exists $run/wavep_$m] || ![file exists $run/waven_$m]} { check 0 "common-mode $view $corner: tb_cmends wrote no waveforms at $m mV (see $B/cmends_${view}_$corner.log)"; continue }
+        lassign [passes $run $m $vdd] ok td g
+        check [expr {$ok == $want}] [format "common-mode %s %s at %d mV: isolated decisions judged from their waveforms %s (tdec %.3g ns, glitch %.3g V); tb_cmrange: %s" \
+            $view $corner $m [expr {$ok ? "pass" : "fail"}] $td $g [expr {$want ? "inside the range" : "its first failing point"}]]
+        if {$first && $want} {
+            # the judgement tried on a planted case: the outputs swapped must not pass where the range holds
+            lassign [passes $run $m $vdd 1] oks
+            check [expr {!$oks}] "planted $view $corner at $m mV: the outputs swapped fail"
+            set first 0
+        }
+    }
+  }
+}
+foreach view $opt(-views) {
+  foreach corner [expr {[dict exists $runs $view,cmrange] && $view eq "sch" ? [dict get $runs $view,cmrange] : {}}] {
     set vdd [lindex [dict get $::corners $corner] 2]
     set fig $R/$view/cmrange_$corner.fig
     set run $B/comparator/sim/$view/cmramp_$corner

@@ -12,12 +12,12 @@
 #   density through the comparator's impulse sensitivity, measured by pulses: sigma^2 = S/2 * integral of w^2).
 #   Both carry the replica's .noise density, so the comparison holds the transient machinery (the noise amplitude
 #   from the density, the window, the decisions, the fit, the offset taken out) against a deterministic route.
-#   Pass when 0.7 <= noise/noise_isf <= 1.4. Why: the S-curve's standard error at CI counts (6 levels x 40 runs plus
-#   30 placing decisions) is 9-10 % (FIG noise_se); the band is 3.5 of them each way, and the 20 ps noise samples
-#   (linear between) lower the transient's sigma by about 1 % against white noise. Measured at CI counts, tt/ss/ff on
-#   sch and pex: 0.84 .. 1.01 (another draw, the noise window at 60 % instead of 70 % of tdec: 0.96 .. 1.13; the six
-#   share the seed, so they move together). A factor of 2 either way (0.5, 2.0, over 7 standard errors) or a swapped
-#   sense (a negative sigma) lies far outside. Also held: the ISF integrates to 1 (0.95..1.05: the slots cover it;
+#   Pass when 0.7 <= noise/noise_isf <= 1.4. Why: the S-curve's standard error in the short form (6 levels x 25
+#   decisions plus 30 placing ones) is 11-12 % (FIG noise_se; 9-10 % at 40 a level); the band is 2.6 of them below
+#   and 3.4 above, and the 20 ps noise samples (linear between) lower the transient's sigma by about 1 % against white
+#   noise. Measured in the short form at tt and ss on sch and pex: 0.88 .. 1.13 (at 40 a level, tt/ss/ff: 0.84 ..
+#   1.01). A factor of 2 either way (0.5, 2.0, over 4 standard errors past the band) or a swapped sense (a negative
+#   sigma) lies far outside. Also held: the ISF integrates to 1 (0.95..1.05: the slots cover it;
 #   measured 0.998..1.020), tb_noise's noise window outlasts the ISF (window >= window_end) and at most 2 % of the
 #   decisions are unresolved at the read.
 # comp_kickback: tb_kickback (floating 5 pF top plates, the voltage they keep after the reset) against tb_kickback_q
@@ -89,7 +89,7 @@ proc readfigs {f} {
     close $h
     return $d
 }
-proc fig {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "NaN"} }
+proc fig {d k} { if {[dict exists $d $k]} { return [dict get $d $k] }; return NaN }
 proc num {x} { string is double -strict $x }
 
 # ---- the comparisons (each returns 1 = pass) -------------------------------------------------------------------------
@@ -182,8 +182,15 @@ if {!$opt(-selftest)} {
             set rl {}
             foreach t $ts {
                 set n [tname $t]
-                set m1 [fig $m memory_$n]; set c [expr {([fig $m thm_$n] + [fig $m thp_$n])/2}]
-                if {![num $m1] || ![num $c]} { check 0 "$view $corner: tb_memory has no figures at $n ns"; continue }
+                if {[fig $m memory_nothreshold_$n] == 1} {
+                    # the bisection found no threshold within its +/-10 mV window there: the ramp over that window
+                    # must not find both thresholds inside it with a memory within the limit
+                    lappend rl [list $n none [want memory_ramp $view $corner $n treset $n center 0 span 10 ntests 30]]
+                    continue
+                }
+                set m1 [fig $m memory_$n]
+                if {![num $m1] || ![num [fig $m thm_$n]] || ![num [fig $m thp_$n]]} { check 0 "$view $corner: tb_memory has no figures at $n ns"; continue }
+                set c [expr {([fig $m thm_$n] + [fig $m thp_$n])/2}]
                 set span [format %.4g [expr {max(1.5*abs($m1), $lim_mem)}]]
                 lappend rl [list $n $m1 [want memory_ramp $view $corner $n treset $n center [format %.4g $c] span $span ntests 30]]
             }
@@ -247,6 +254,11 @@ if {!$opt(-selftest)} {
                 set b [readfigs $dir/figs.txt]
                 dict set mr $n $b
                 set ok [expr {[fig $b ramp_ok] == 1}]
+                if {$m1 eq "none"} {
+                    check [expr {!$ok || abs([fig $b memory]) > $lim_mem}] \
+                        "$vc memory at a $n ns reset: the bisection found no threshold within +/-10 mV; the ramp over it: ramp_ok [fig $b ramp_ok], memory [fig $b memory] mV (past the limit or outside the ramp)"
+                    continue
+                }
                 check [expr {$ok && [cmp_mem $m1 [fig $b memory] [fig $b step]]}] \
                     "$vc memory at a $n ns reset: bisection $m1 mV, ramp [fig $b memory] mV (step [fig $b step], ramp_ok [fig $b ramp_ok])"
             }
@@ -256,7 +268,7 @@ if {!$opt(-selftest)} {
                 puts "     $vc comp_treset: compared at other corners"
             } elseif {[num $tr] && $tr != 99 && [fig $a treset_found] == 1} {
                 set bp [dict get $mr [tname $tr]]; set bf [dict get $mr [tname [expr {$tr - $tstep}]]]
-                check [expr {abs([fig $bp memory]) <= $lim_mem + [fig $bp step] && abs([fig $bf memory]) > $lim_mem - [fig $bf step]}] \
+                check [expr {[fig $bp ramp_ok] == 1 && abs([fig $bp memory]) <= $lim_mem + [fig $bp step] && ([fig $bf ramp_ok] != 1 || abs([fig $bf memory]) > $lim_mem - [fig $bf step])}] \
                     "$vc comp_treset $tr ns: the ramp's memory there [fig $bp memory] mV (within $lim_mem), $tstep ns below [fig $bf memory] mV (beyond)"
             } else {
                 puts "     $vc comp_treset $tr (found [fig $a treset_found]): no minimum to confirm"
@@ -277,8 +289,12 @@ if {$opt(-selftest)} {
     set nb [fig [readfigs [dict get $plan sch,tt,isf]/figs.txt] noise]
     set a [readfigs build/results/comparator/sch/kickback_tt.fig]; set b [readfigs [dict get $plan sch,tt,kq]/figs.txt]
     set ka {}; set kb {}; foreach c $cases { lappend ka $c [fig $a kick_$c]; lappend kb $c [fig $b kick_$c] }
-    # the memory compared where it is large: the first failing step of the scan
-    set r [lindex [dict get $plan sch,tt,ramps] end]
+    # the memory compared where it is large: the largest the bisection measured (the first failing step of the
+    # scan, or the reported minimum where the step below it found no threshold)
+    set r ""
+    foreach x [dict get $plan sch,tt,ramps] {
+        if {[num [lindex $x 1]] && ($r eq "" || abs([lindex $x 1]) > abs([lindex $r 1]))} { set r $x }
+    }
     set ma [lindex $r 1]; set b [readfigs [lindex $r 2]/figs.txt]; set mb [fig $b memory]; set mstep [fig $b step]
 }
 planted [cmp_noise $na $nb] 1 "noise as measured ($na vs $nb mV)"

@@ -1,7 +1,7 @@
 # Comparator benches (blocks/comparator/bench/tb_BENCH.sch) and the corners each runs at (names
 # from flow/corners.tcl). Offset is Monte Carlo (its testbench loads the kit's *_mm section);
 # RUNS never below the offset row's run count (comp_offset's n in the specification: 40). smoke is the one-decision check the pex step also runs.
-# Test benches not listed here are run by the tests that compare methods: energyq, cmramp, offramp
+# Test benches not listed here are run by the tests that compare methods: energyq, cmramp, cmends, offramp
 # (tests/comparator_indep.tcl, tests/offset_ramp.tcl), noise_isf, kickback_q, memory_ramp
 # (tests/comparator_rows.tcl).
 BENCHES          := smoke offset decision energy cmrange noise kickback memory

@@ -53,6 +53,7 @@ C {code_shown.sym} 0 220 0 0 {name=PARAMS only_toplevel=true value="tcleval(.par
 C {code_shown.sym} 600 140 0 0 {name=SETTINGS only_toplevel=true value="tcleval([tb::sets vdn0 [tb::opt vdn0 900] ndn [tb::opt ndn 51] vup0 [tb::opt vup0 910] vtopmv [tb::opt vtopmv [tb::form [expr round([tb::vdd]*1000)] [expr min(1200, round([tb::vdd]*1000))]]]])"}
 C {code_shown.sym} 1200 -400 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
+save v(clk) v(outp) v(outn) v(cmn)
 * down: ndn steps from vdn0 (mV; by default 0.9 V to 0.40 V, 51 steps); up: from vup0 to vtopmv (by default
 * 0.91 V to the supply; 1.2 V in the short form, as tb_cmrange)
 let nup = ($vtopmv - $vup0)/10 + 1
@@ -71,7 +72,9 @@ while i < n
 end
 let pw[0] = 0
 alter @vcm[pwl] = pw
-tran 10p $&tdn
+* the step capped at 50 ps (as tb_cmrange's), not at the print step: an extracted view with a 10 ps
+* step takes minutes a staircase
+tran 10p $&tdn 0 50p
 wrdata wave_dn v(clk) v(outp) v(outn) v(cmn)
 destroy all
 let n = nup
@@ -86,7 +89,7 @@ while i < n
 end
 let pw[0] = 0
 alter @vcm[pwl] = pw
-tran 10p $&tup
+tran 10p $&tup 0 50p
 wrdata wave_up v(clk) v(outp) v(outn) v(cmn)
 echo \\"FIG steps_up $&nup\\"
 .endc"}

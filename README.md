@@ -126,7 +126,10 @@ Second measurements, each tried on planted errors (a figure doubled or halved, o
 first crossing for a resolved one): `tests/comparator_indep.tcl` (tdec and glitch re-read from the
 waveforms in Tcl; energy as supply charge from an in-circuit integrator, `bench/tb_energyq.sch`,
 against integrated power; the common-mode ends against a staircase in continuous operation,
-`bench/tb_cmramp.sch`, within one 10 mV step) and `tests/offset_ramp.tcl` (the bisection against a slow ramp).
+`bench/tb_cmramp.sch`, within one 10 mV step, and in the extracted view, where continuous operation costs
+minutes a staircase, against isolated decisions at each end judged from their waveforms, `bench/tb_cmends.sch`)
+and `tests/offset_ramp.tcl` (the bisection against a slow ramp of decisions, `bench/tb_offramp.sch`, seed by
+seed). Each runs in each view at tt and at the corner where its row's margin is smallest.
 
 ## The mismatch study
 
