@@ -19,7 +19,7 @@
 # and corner make sim and make postsim ran: reading costs no simulation). The energy and the common-mode
 # range need a bench of their own (tb_energyq, tb_cmramp or tb_cmends), run here in a folder of their own
 # (BUILD=build/tests/comparator_indep) in each view at tt and at the corner where the row's margin is
-# smallest (tests/margins.tcl), in the form the flow ran (-form: the short form's scan end is tb_cmrange's).
+# smallest (tests/compare.tcl), in the form the flow ran (-form: the short form's scan end is tb_cmrange's).
 # Before the real comparisons, each is tried on planted cases that must fail: a figure doubled or
 # halved, the outputs swapped (the winner taken for the loser), the first crossing reported for the
 # resolved one (a min for a max, on a waveform whose loser glitches past avdd/2), and the energy of
@@ -30,7 +30,7 @@ cd $root
 source flow/kit.tcl
 source flow/corners.tcl
 kit::need "comparator_indep"
-source tests/margins.tcl
+source tests/compare.tcl
 array set opt {-form full -views {sch pex} -jobs 2}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts "usage: tclsh tests/comparator_indep.tcl \[-form full|short\] \[-views V\] \[-jobs N\]"; exit 2 }
@@ -186,15 +186,8 @@ dict for {k cs} $runs {
         lappend cmds "BUILD=$B tclsh flow/sim.tcl comparator $other $view $c -form $opt(-form) [join $sets] > $B/${other}_${view}_$c.log 2>&1"
     }
 }
-# -jobs lanes, each running its share one after another (the longest first)
-set cmds [lsort -command {apply {{a b} {expr {[string match *cmramp\ pex* $b] - [string match *cmramp\ pex* $a]}}}} $cmds]
-set lanes {}
-for {set j 0} {$j < $opt(-jobs)} {incr j} {
-    set mine {}; for {set k $j} {$k < [llength $cmds]} {incr k $opt(-jobs)} { lappend mine [lindex $cmds $k] }
-    if {[llength $mine]} { lappend lanes "([join $mine {; }])" }
-}
 set t0 [clock seconds]
-catch {exec sh -c "[join $lanes { & }] & wait"}
+run_side_by_side $cmds $opt(-jobs)
 puts "second benches: [llength $cmds] runs on $opt(-jobs) processes ([expr {[clock seconds]-$t0}] s)"
 
 # -- energy: power integrated (tb_energy) against supply charge (tb_energyq) ---------------------------

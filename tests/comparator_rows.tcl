@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # The comparator's noise, kickback and memory rows against an independent simulation by another method, in each
-# view at tt and at the corner where the row's margin is smallest (tests/margins.tcl; -corners names others), after
+# view at tt and at the corner where the row's margin is smallest (tests/compare.tcl; -corners names others), after
 # make sim and make postsim:
 #   tclsh tests/comparator_rows.tcl [-jobs 2] [-views "sch pex"] [-corners pick|"tt ss ff"]
 #   tclsh tests/comparator_rows.tcl -selftest       (the comparisons on planted figures only, no simulation)
@@ -142,7 +142,7 @@ set cases {p1m n1m pfs nfs}
 proc tname {t} { set s [format %.1f $t]; regsub {\.0$} $s "" s; return $s }
 
 if {!$opt(-selftest)} {
-    source $root/tests/margins.tcl
+    source $root/tests/compare.tcl
     # each row's bench at tt and its smallest margin, per view (or the corners -corners names)
     set at [dict create]; set rowat [dict create]
     foreach view $opt(-views) {

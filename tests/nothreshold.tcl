@@ -17,6 +17,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source flow/netlist.tcl
+source tests/compare.tcl
 kit::need nothreshold
 array set opt {-jobs 2}
 array set opt $argv
@@ -67,13 +68,7 @@ if {$ref eq ""} {
 }
 if {![string is double -strict $ref] || abs($ref) < 0.1} { check 0 "seed 1's offset '$ref' mV: too small to place a window beside"; exit 1 }
 set t0 [clock seconds]
-# -jobs lanes, each running its share of the commands one after another
-set lanes {}
-for {set j 0} {$j < $opt(-jobs)} {incr j} {
-    set mine {}; for {set k $j} {$k < [llength $cmds]} {incr k $opt(-jobs)} { lappend mine [lindex $cmds $k] }
-    if {[llength $mine]} { lappend lanes "([join $mine {; }])" }
-}
-catch {exec sh -c "[join $lanes { & }] & wait"}
+run_side_by_side $cmds $opt(-jobs)
 puts "crossed comparator: offset, memory and noise benches ran ([expr {[clock seconds]-$t0}] s)"
 
 # ---- the crossed comparator: each bench reports no threshold, and no figure stands in for one

@@ -18,7 +18,7 @@
 # halved, sign-flipped, and the seeds shifted by one (the ramp's list rotated), all of which must fail.
 # The bisection's figures are the flow's (make sim's and make postsim's tb_offset, their first three seeds: CI
 # runs no simulation twice); the ramps run here, in build/tests/offset_ramp. Where: in each view at tt and at
-# the corner where comp_offset's margin is smallest (tests/margins.tcl). At the schematic's tt the ramp searches
+# the corner where comp_offset's margin is smallest (tests/compare.tcl). At the schematic's tt the ramp searches
 # on its own (1 mV steps over +/-24 mV, then 0.05 mV steps around its crossing), over seeds 1..3, and the gate
 # is first tried on the planted figures; elsewhere the fine ramp alone runs over 1 mV around the bisection's
 # offset (seeds 1..3 in the schematic; seed 1 in the extracted view, where a ramp costs some 20 s a seed), and
@@ -29,7 +29,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source flow/kit.tcl
 kit::need offset_ramp
-source tests/margins.tcl
+source tests/compare.tcl
 array set opt {-jobs 2}
 array set opt $argv
 set seed0 1; set runs 3
@@ -89,13 +89,8 @@ foreach p $plan {
     set sets [expr {$full ? "" : "-set around '[join [lmap x $bis {format %.6g $x}]]'"}]
     lappend cmds "BUILD=$B tclsh flow/sim.tcl comparator offramp $view $c $seed0 [llength $bis] $sets > $B/offramp_${view}_$c.log 2>&1"
 }
-set lanes {}
-for {set j 0} {$j < $opt(-jobs)} {incr j} {
-    set mine {}; for {set k $j} {$k < [llength $cmds]} {incr k $opt(-jobs)} { lappend mine [lindex $cmds $k] }
-    if {[llength $mine]} { lappend lanes "([join $mine {; }])" }
-}
 set t0 [clock seconds]
-catch {exec sh -c "[join $lanes { & }] & wait"}
+run_side_by_side $cmds $opt(-jobs)
 puts "ramps: [llength $cmds] runs on $opt(-jobs) processes ([expr {[clock seconds]-$t0}] s)"
 foreach f [glob -nocomplain $B/offramp_*.log] {
     set h [open $f]; set t [read $h]; close $h

@@ -111,12 +111,16 @@ set plant {
 }
 set corners_args [list -results $C/corners/results -blocks $C/corners/blocks -block caseblk]
 set fh [open $C/corners/corners.spec]; set spec_text [read $fh]; close $fh
-foreach {id where x} $one {
-    # the row alone in a table of its own, so its exit status is its own
-    set f $B/$id.spec
+# the row alone in a table of its own, so its exit status is its own: the table's path
+proc onerow {id} {
+    set f $::B/$id.spec
     set h [open $f w]
-    foreach l [split $spec_text \n] { if {[string match "\{$id *" $l]} { puts $h $l } }
+    foreach l [split $::spec_text \n] { if {[string match "\{$id *" $l]} { puts $h $l } }
     close $h
+    return $f
+}
+foreach {id where x} $one {
+    set f [onerow $id]
     lassign [chk -spec $f {*}$corners_args] got_rc out
     set lines [rowlines $out $id]
     set failing [lmap l $lines {if {[lindex $l 3] ne "pass"} {lrange $l 0 1} else continue}]
@@ -137,10 +141,7 @@ foreach {id where x} $one {
 # no threshold: a bisection that ended at its window's edge (FIG name_nothreshold) at one item alone fails the
 # row there and only there, naming it, whatever the runs that did find one say; the twins pass
 foreach {id where nlines} {thr_one {sch tt} 10 thr_at {} 10 thrmax_one {pex ss} 10 thrmax_at {} 10} {
-    set f $B/$id.spec
-    set h [open $f w]
-    foreach l [split $spec_text \n] { if {[string match "\{$id *" $l]} { puts $h $l } }
-    close $h
+    set f [onerow $id]
     lassign [chk -spec $f {*}$corners_args] got_rc out
     set lines [rowlines $out $id]
     set failing [lmap l $lines {if {[lindex $l 3] ne "pass"} {lrange $l 0 1} else continue}]
@@ -163,10 +164,7 @@ foreach {id where nlines} {thr_one {sch tt} 10 thr_at {} 10 thrmax_one {pex ss} 
 # An item past its limit inside the short form fails it; one outside it (sf, or ff of pex) is not judged;
 # a release is never judged on the short form
 foreach {id where nlines} {max_one {pex ss} 5 min_one {sch ff} 5 absp_one {} 5 runs_one {} 5 max_at {} 5} {
-    set f $B/$id.spec
-    set h [open $f w]
-    foreach l [split $spec_text \n] { if {[string match "\{$id *" $l]} { puts $h $l } }
-    close $h
+    set f [onerow $id]
     lassign [chk -spec $f {*}$corners_args -form short] got_rc out
     set lines [rowlines $out $id]
     set items [lmap l $lines {lrange $l 0 1}]

@@ -1,8 +1,9 @@
-# Where a second-method comparison runs: at tt and, for each specification row the bench measures, at the
+# The second-method comparisons' common parts.
+# Where a comparison runs: at tt and, for each specification row the bench measures, at the
 # corner where that row's margin is smallest (in the view compared, among the corners the flow ran). A tie
 # goes to a corner already picked (tt first), so one run serves every row it can. Sourced by the tests
 # that compare a reported figure with an independent simulation (tests/comparator_indep.tcl,
-# tests/comparator_rows.tcl); each prints what it picked and why.
+# tests/comparator_rows.tcl, tests/offset_ramp.tcl); each prints what it picked and why.
 #   compare_corners BLOCK BENCH VIEW ?RESULTS? -> {corners reasons byrow}
 # corners: the picked corners, tt first; reasons: one line per row, "row: worst at CORNER (margin M)";
 # byrow: row -> the corners that row needs (tt and its own smallest margin).
@@ -44,4 +45,16 @@ proc compare_corners {block bench view {resdir build/results}} {
         [expr {[llength $at] > 1 ? ", tied with [join [lsearch -all -inline -not -exact $at $c] {, }]" : ""}]]
   }
   list $pick $reasons $byrow
+}
+
+# Shell commands side by side: JOBS lanes, each running its share one after another (each command writes its
+# own log and run folder). Returns when all have ended.
+proc run_side_by_side {cmds jobs} {
+  set lanes {}
+  for {set j 0} {$j < $jobs} {incr j} {
+    set mine {}
+    for {set k $j} {$k < [llength $cmds]} {incr k $jobs} { lappend mine [lindex $cmds $k] }
+    if {[llength $mine]} { lappend lanes "([join $mine {; }])" }
+  }
+  if {[llength $lanes]} { catch {exec sh -c "[join $lanes { & }] & wait"} }
 }
