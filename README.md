@@ -40,7 +40,7 @@ post-layout offset and the finer scans. Each bench's short settings are in its t
 | `tb_kickback`, `tb_smoke` | tt ss ff; tt | the same |
 
 The second-method comparisons run in each view at tt and at the corner where the row's margin is
-smallest (`tests/margins.tcl`); the decisions are re-read from the flow's own runs at every corner,
+smallest (`tests/compare.tcl`); the decisions are re-read from the flow's own runs at every corner,
 and no simulation runs twice (`tests/offset_ramp.tcl` takes the flow's bisection, `make sim`'s).
 `flow/check.tcl -form short` judges the short form's corners; a release is judged on the full set.
 
@@ -156,7 +156,8 @@ Plots are drawn by gnuplot (`blocks/mismatch/plots.gp`).
 ## Comparator noise, kickback and memory
 
 Four derived rows, each with its testbench and an independent one that `tests/comparator_rows.tcl` holds it
-against at every corner and view (after `make sim` and `make postsim`), the comparisons first tried on planted
+against in each view at tt and at the corner where the row's margin is smallest (after `make sim` and `make
+postsim`), the comparisons first tried on planted
 figures (doubled, halved, of the other sign, the smallest case for the worst):
 
 | row | bench | the other method |
