@@ -33,12 +33,14 @@ tt = tt 27 C 1.80 V; ss = ss 125 C 1.62 V; ff = ff -40 C 1.98 V; sf = sf 27 C 1.
 
 ## Figures against the specification
 
-Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean), n runs.
+Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean), n runs, and σ95, the one-sided
+95 % upper confidence bound of sigma for n runs (chi-square with n-1 degrees of freedom); the row is judged on sigma.
+"none": a bisection found no threshold inside its window (of how many runs).
 
 | row | limit | view | tt | ss | ff | sf | fs | tt-ngspice | worst | margin | origin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| comp_offset | σ <= 3.0 mV | sch | 1.69 (0.27) n=100 | 1.79 (0.29) n=100 | 1.67 (0.26) n=100 | - | - | 1.87 (0.16) n=100 | 1.87 | +1.13 | request: comparator offset sigma <= 3 mV over 40 fixed-seed runs |
-| comp_offset | σ <= 3.0 mV | pex | 1.69 (-0.09) n=100 | 1.84 (-0.12) n=100 | 1.63 (-0.063) n=100 | - | - | 1.57 (0.087) n=100 | 1.84 | +1.16 | request: comparator offset sigma <= 3 mV over 40 fixed-seed runs |
+| comp_offset | σ <= 3.0 mV | sch | 1.69 (0.27) n=100, σ95 1.916 | 1.8 (0.27) n=100, σ95 2.041 | 1.66 (0.27) n=100, σ95 1.883 | - | - | 1.87 (0.16) n=100, σ95 2.122 | 1.87 | +1.13 | request: comparator offset sigma <= 3 mV over 40 fixed-seed runs |
+| comp_offset | σ <= 3.0 mV | pex | 1.69 (-0.088) n=100, σ95 1.917 | 1.85 (-0.13) n=100, σ95 2.092 | 1.63 (-0.063) n=100, σ95 1.849 | - | - | 1.57 (0.082) n=100, σ95 1.783 | 1.85 | +1.15 | request: comparator offset sigma <= 3 mV over 40 fixed-seed runs |
 | comp_unresolved | <= 0 reads | sch | 0 | 0 | 0 | - | - | 0 | 0 | +0 | derived: offset reads resolved |
 | comp_unresolved | <= 0 reads | pex | 0 | 0 | 0 | - | - | 0 | 0 | +0 | derived: offset reads resolved |
 | comp_tdec | <= 10 ns | sch | 0.916 | 1.17 | 0.732 | 0.888 | 0.98 | - | 1.17 | +8.83 | derived: 16 clocks/conv at 1 MS/s |
@@ -52,7 +54,7 @@ Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean
 | comp_vcm_max | >= 1.1 V | sch | 1.8 (end) | 1.62 (end) | 1.98 (end) | 1.8 (end) | 1.8 (end) | - | 1.62 | +0.52 | derived: Vcm-based switching |
 | comp_vcm_max | >= 1.1 V | pex | 1.8 (end) | 1.62 (end) | 1.98 (end) | 1.8 (end) | 1.8 (end) | - | 1.62 | +0.52 | derived: Vcm-based switching |
 | comp_noise | <= 0.74 mV | sch | 0.448 | 0.551 | 0.318 | - | - | - | 0.551 | +0.189 | derived: 1/4 of the noise at 56 dB |
-| comp_noise | <= 0.74 mV | pex | 0.294 | 0.428 | 0.247 | - | - | - | 0.428 | +0.312 | derived: 1/4 of the noise at 56 dB |
+| comp_noise | <= 0.74 mV | pex | 0.294 | 0.428 | 0.246 | - | - | - | 0.428 | +0.312 | derived: 1/4 of the noise at 56 dB |
 | comp_kickback | <= 0.88 mV | sch | 0.344 | 0.392 | 0.285 | - | - | - | 0.392 | +0.488 | derived: 1/4 LSB of INL |
 | comp_kickback | <= 0.88 mV | pex | 0.401 | 0.453 | 0.337 | - | - | - | 0.453 | +0.427 | derived: 1/4 LSB of INL |
 | comp_memory | <= 0.35 mV | sch | 0.0195 | 0.0195 | 0.0195 | - | - | - | 0.0195 | +0.33 | derived: 0.1 LSB of DNL |
@@ -60,7 +62,7 @@ Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean
 | comp_treset | <= 10 ns | sch | 1 | 1.4 | 0.9 | - | - | - | 1.4 | +8.6 | derived: 1/3 of the reset half-bit |
 | comp_treset | <= 10 ns | pex | 1.4 | 1.9 | 1.2 | - | - | - | 1.9 | +8.1 | derived: 1/3 of the reset half-bit |
 
-## Offset, sch, tt: 100 runs, mean 0.27 mV, sigma 1.69 mV
+## Offset, sch, tt: 100 runs, mean 0.27 mV, sigma 1.69 mV (95 % upper bound 1.916 mV)
 
 ```
  -6.0.. -5.0 mV | 0
@@ -68,16 +70,16 @@ Per corner: the worst of the bench's measurements; Monte Carlo rows: sigma (mean
  -4.0.. -3.0 mV |## 2
  -3.0.. -2.0 mV |######### 9
  -2.0.. -1.0 mV |########## 10
- -1.0.. +0.0 mV |###################### 22
- +0.0.. +1.0 mV |###################### 22
- +1.0.. +2.0 mV |################ 16
- +2.0.. +3.0 mV |############# 13
+ -1.0.. +0.0 mV |##################### 21
+ +0.0.. +1.0 mV |####################### 23
+ +1.0.. +2.0 mV |################# 17
+ +2.0.. +3.0 mV |############ 12
  +3.0.. +4.0 mV |##### 5
  +4.0.. +5.0 mV | 0
  +5.0.. +6.0 mV | 0
 ```
 
-## Offset, pex, tt: 100 runs, mean -0.09 mV, sigma 1.69 mV
+## Offset, pex, tt: 100 runs, mean -0.09 mV, sigma 1.69 mV (95 % upper bound 1.917 mV)
 
 ```
  -6.0.. -5.0 mV |# 1
@@ -140,16 +142,16 @@ within comp_tdec, or a glitch past comp_glitch; "none" in a tdec column: no reso
 
 | view | corner | vcm_min (V) | tdec there (ns) | first failing below (V) | its tdec (ns) | vcm_max (V) | tdec there (ns) | first failing above (V) | its tdec (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| sch | tt | 0.61 | 8.98 | 0.6 | 10.67 | 1.8 (end) | 0.71 | - | - |
-| sch | ss | 0.57 | 8.88 | 0.56 | 10.2 | 1.62 (end) | 1.0 | - | - |
-| sch | ff | 0.64 | 9.01 | 0.63 | 11.02 | 1.98 (end) | 0.5 | - | - |
-| sch | sf | 0.58 | 8.98 | 0.57 | 10.64 | 1.8 (end) | 0.75 | - | - |
-| sch | fs | 0.64 | 9.0 | 0.63 | 10.71 | 1.8 (end) | 0.68 | - | - |
-| pex | tt | 0.63 | 8.97 | 0.62 | 10.51 | 1.8 (end) | 0.92 | - | - |
-| pex | ss | 0.59 | 9.33 | 0.58 | 10.61 | 1.62 (end) | 1.29 | - | - |
-| pex | ff | 0.66 | 8.61 | 0.65 | 10.37 | 1.98 (end) | 0.66 | - | - |
-| pex | sf | 0.6 | 9.0 | 0.59 | 10.53 | 1.8 (end) | 0.97 | - | - |
-| pex | fs | 0.66 | 8.97 | 0.65 | 10.52 | 1.8 (end) | 0.89 | - | - |
+| sch | tt | 0.61 | 8.98 | 0.6 | 10.67 | 1.8 (end) | 0.68 | - | - |
+| sch | ss | 0.57 | 8.88 | 0.56 | 10.2 | 1.62 (end) | 0.98 | - | - |
+| sch | ff | 0.64 | 9.01 | 0.63 | 11.02 | 1.98 (end) | 0.47 | - | - |
+| sch | sf | 0.58 | 8.97 | 0.57 | 10.64 | 1.8 (end) | 0.72 | - | - |
+| sch | fs | 0.64 | 9.0 | 0.63 | 10.71 | 1.8 (end) | 0.66 | - | - |
+| pex | tt | 0.63 | 8.97 | 0.62 | 10.51 | 1.8 (end) | 0.9 | - | - |
+| pex | ss | 0.59 | 9.33 | 0.58 | 10.61 | 1.62 (end) | 1.27 | - | - |
+| pex | ff | 0.66 | 8.61 | 0.65 | 10.36 | 1.98 (end) | 0.64 | - | - |
+| pex | sf | 0.6 | 9.0 | 0.59 | 10.52 | 1.8 (end) | 0.95 | - | - |
+| pex | fs | 0.66 | 8.97 | 0.65 | 10.53 | 1.8 (end) | 0.87 | - | - |
 
 ## Mismatch fits the sizing used (full study: blocks/mismatch/report.md)
 Plain: sigma = A/sqrt(WL). Constant term (Anelli et al., "Radiation Tolerant VLSI Circuits in Standard Deep Submicron CMOS Technologies for the LHC Experiments: Practical Design Aspects", sec. III.D "ELT's Matching", eq. 4 and 5): sigma^2 = A^2/(WL) + s0^2, weighted by relative error. rms: relative misfit over the points.
