@@ -20,7 +20,7 @@ post-layout simulation, prints the spec table with the UNMET list and writes
 `make test` runs the same chain in its short form (`FORM=short`), the checks' just-past and
 just-inside cases and the independent comparisons, and then plants faults that the spec, DRC and
 LVS checks must catch. It closes with a budget table: each test's seconds, largest first, and the
-total (CI has 60 minutes on 2 cores; the comparator's suite takes about 20 of them).
+total (CI has 60 minutes on 2 cores: the suite took 16 to 19 of them pinned to 2 cores here, `taskset -c 0,1`).
 
 ### The short form (CI) and the full set (make)
 
